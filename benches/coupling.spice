@@ -1,0 +1,49 @@
+* Watlift coupling: step ratio from each drive node onto its latch node, from .ac with the latch held
+.include benches/load_switch.spice
+
+* SUPPLIES
+vvdd vdd_src 0 {vdd}
+vvdd3 vdd3_src 0 {vdd3}
+vvh vh_src 0 {vh}
+rvdd vdd_src vdd 1
+rvdd3 vdd3_src vdd3 10
+rvh vh_src vh 1
+rvhl vh_src vh_load 1
+
+* OFF STATE
+* A 0 V source between driver and core carries the small signal, so the ratio is read
+* with the driver's own output impedance and the core's real load.
+vgoff goff_src 0 {vdd}
+rgoff goff_src gated_off 50
+xdoff gated_off on_off_drv off_off_drv vdd 0 watlift_driver
+vaoff_on on_off on_off_drv dc 0 ac 1
+vaoff_off off_off off_off_drv dc 0 ac 1
+xcoff on_off off_off tap2 gate_off vdd3 vh 0 watlift_core
+xloff gate_off tap1 tap2 tap3 vh_load out_off load_switch
+xroff out_off 0 0 sky130_fd_pr__res_high_po w=5.73 l={vh/5e-3/325*5.7-0.25} $ draws 5 mA at VH
+
+xbias vh 0 tap1 tap2 tap3 watlift_bias
+
+.nodeset v(xcoff.q)={vh} v(xcoff.qb)={vdd3}
+
+.control
+op
+let held = v(xcoff.q) - v(xcoff.qb)
+echo "latch_held_v = $&held"
+set held_off = 0
+if held > 1.2
+  set held_off = 1
+end
+* Both drive nodes move in antiphase, so each latch node is read with both sources on.
+alter vaoff_on acmag = -1
+ac lin 1 100g 100g
+let kq = mag(v(xcoff.q)) / mag(v(off_off))
+let kqb = mag(v(xcoff.qb)) / mag(v(on_off))
+* Ratios are printed only with the latch held off, so a latch found in the other state
+* leaves the coupling rows unmeasured.
+if $held_off = 1
+  echo "coupling_q = $&kq"
+  echo "coupling_qb = $&kqb"
+end
+.endc
+.end

@@ -1,0 +1,83 @@
+Design review
+=============
+
+The plan was reviewed against the specification by working concrete cases through it. The
+table keeps each fault that was found, its fix, and the bench or test that now shows it. R1 to
+R8 come from the first review of the plan, S1 and S2 from a second one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R1
+     - At ff_cold, P1 lifts the switch's first inner node at about 20 V/ns while P2, its gate
+       at tap3, conducts only above threshold, so P2's drain-source reaches 2.4 to 2.6 V.
+     - serious
+     - None within the specification, which fixes the middle gates at divider taps. The stress
+       rows cover every IP transistor, P1 whole and P2's gate-source, gate-drain and bulk
+       voltages. The rest is printed as load_stress_peak_v and listed as pending.
+     - edges, ramp_1us and ramp_10us print load_stress_peak_v at every corner.
+   * - R2
+     - With the switch on, P4's gate sits at tap1 with its drain near VH (5.7 V gate-drain),
+       and P3 sees about 3.8 V.
+     - serious
+     - As R1. The covered set is written in the locked limits and in the measurement code.
+     - load_stress_peak_v in edges, ramp_1us and ramp_10us at every corner.
+   * - R3
+     - Switch charge kicks the taps, and with about 3 pF per segment P2's settled gate-drain
+       after turn-off exceeds VDD + 0.1 V.
+     - serious
+     - 6.5 pF of MIM per divider segment, and balancing resistors of 1 MOhm across the
+       switch devices. The kick also overstressed MOS capacitors in the divider, which were
+       then removed.
+     - edges prints tap2_step_v, tap3_step_v and p2_vgd_settled_v at every corner.
+   * - R4
+     - Two front-end cells and port buffers put the falling delay near 1.7 ns at ss_cold.
+     - serious
+     - One NAND2 kit cell from ``in`` to ``gated_n``, buf_8 in the driver.
+     - test_sequencer checks the single cell; edges prints each stage's delay at every corner.
+   * - R5
+     - The coupling ratio ignored the middle node, and q carried the buffer while qb did not.
+     - minor
+     - k includes the middle node, Rmid x (Ca + Cb) is 50 ns, Cb's bottom plate faces the
+       middle node, and qb carries a dummy first stage.
+     - coupling prints the ratio on q and qb from .ac with the latch held, held between 0.65
+       and 0.85 at every corner.
+   * - R6
+     - A function bench that judged the gate against the IP's own ``ready`` passes a sequencer
+       that never releases.
+     - minor
+     - The expected output is built from the bench's own ``in``, pg and clock.
+     - The planted fault with drive_on and drive_off crossed makes bit_errors non-zero.
+   * - R7
+     - CI wall time was estimated too low.
+     - minor
+     - The budget is 25 minutes. The flow is not built yet.
+     - CI's own timing of a whole run, in the README.
+   * - R8
+     - Stress during the VDD bounce was never printed.
+     - minor
+     - disturb prints stress_peak_v.
+     - disturb at every corner.
+   * - S1
+     - Rows marked extracted (delay, distortion, the model's delay) are judged on the
+       schematic core, because a configuration of kind models does not ask for extraction.
+     - serious
+     - Not built yet. Once the core is drawn, the edges, distortion and model decks must
+       include the extracted core netlist at all five corners, fail when it is missing, and
+       label their figures as extracted. Until then the rows are listed as pending.
+     - Pending list (extracted_rows).
+   * - S2
+     - No bench switched the input during a VDD bounce, and the bounce bench's stress had no
+       limit.
+     - serious
+     - disturb now makes a rising and a falling input edge in the middle of a +200 mV bounce,
+       and a project row holds its stress_peak_v to 2.2 V at every corner. The latch and
+       switch devices stay at 2.09 V or below. The row is missed in kit cells of the VDD
+       domain, whose supply alone is 2.18 V during the bounce at the fast corners.
+     - disturb_stress_peak, listed as pending.

@@ -1,0 +1,100 @@
+Design failures
+===============
+
+Each failure met while building Watlift, with its cause and fix. Figures name the run that
+gave them. "Scratch" is a one-corner ngspice run of the driver and core outside the sign-off
+configuration, and "sim" is ``signoff sim`` of one bench at one corner. All are schematic
+figures.
+
+Latch woke up on after a rail ramp
+----------------------------------
+
+- Seen: scratch run at tt with a 1 us ramp, input gated off. The gate settled at VDD3, so the
+  switch was on after power-up (VH less gate was 1.8 V).
+- Cause: the driver was a buf_8 feeding two inverters in series. Below about 0.6 V of VDD the
+  buffer's hvt pull-up is weak, and tap2's ramp drags both drive nodes up through Ca. The
+  second inverter took the dragged drive_on as a high input and pulled drive_off to ground,
+  which kicked q 0.5 V below qb before the latch had gain.
+- Fix: buf_8 drives the off path's Ca itself and one inverter makes drive_on from it. No
+  inverter takes its input from a MIM-loaded node. The same scratch run then woke up off,
+  with the gate 0.18 V below VH at worst.
+
+Switch gate left VH during a 1 us ramp
+--------------------------------------
+
+- Seen: ramp_1us at tt gave gate_deviation_v of 0.294 V (sim), and the scratch ramp at
+  ss_cold 0.378 V, against 0.3 V.
+- Cause: early in the ramp Cb holds q near tap2, below VDD3, so the first buffer stage drives
+  qn high and the last stage pulls the gate towards VDD3 until the latch has gain. Before
+  that the gate follows VH only through its own capacitances, at 0.92 of VH's rate.
+- Attempts (scratch, ss_cold unless marked):
+
+  1. 34 fF from qn to VDD3 and a 3 um first-stage NMOS: 0.216 V at tt.
+  2. lvt first-stage NMOS: 0.248 V at tt.
+  3. lvt MP1 (W 1 um, L 0.35 um) with the lvt first-stage NMOS: 0.179 V at tt and 0.238 V at
+     ss_cold, because q now follows VH from early in the ramp.
+  4. An lvt keeper beside the last stage's PMOS: 0.217 V.
+  5. A 0.2 pF MIM from the gate to VH on top of attempt 3: 0.113 V.
+
+- Fix: attempt 5. The sign-off run gives 0.119 V at ss_cold for the 1 us ramp and 0.101 V for
+  the 10 us ramp. The MIM adds about 0.2 pF to the last stage's load, and delay_fall at
+  ss_cold rose from 0.81 ns to 0.84 ns (sim).
+
+Divider taps lagged their ratio in a ramp
+-----------------------------------------
+
+- Seen: block checks of the bias and load at tt and ff_cold, 1 us ramp. With four equal
+  segments and 196 fF of estimated plate load on each tap, tap3 ran at 0.70 to 0.73 of VH
+  instead of 0.75, and tap2 was 0.18 V low at ff_cold.
+- Cause: a load from a tap to ground breaks the compensation of equal segments. The segment
+  above tap k must carry more capacitance than the one below it, by k times the tap's load.
+- Fix: the MIMs of the upper segments grow by one, three and six times the estimated tap
+  load (80 fF, the bottom plate of the MIM above each tap).
+
+Divider MOS capacitors overstressed by the switch
+-------------------------------------------------
+
+- Seen: disturb at ff_hot in the sign-off run gave 2.276 V on the MOS capacitor between
+  tap1 and ground, and edges at ff_hot a steady margin of -0.08 V on the same device.
+- Cause: each switch edge kicks the taps by 0.13 to 0.25 V, and the kick decays with the
+  divider's time constant of several microseconds. A MOS capacitor across a segment sees VDD
+  plus the kick, and the rail slew adds to it.
+- Fix: the divider's shunt capacitance is MIM only, a cap_mim_m3_2 stacked over a
+  cap_mim_m3_1 in each segment. edges at ff_hot (sim) then gave a steady margin of +0.047 V.
+
+Overshoots that came from the integration method
+------------------------------------------------
+
+- Seen: ramp_10us at ff_hot in the sign-off run gave 2.261 V on the driver's inverter and
+  -0.18 V on gated_n at release.
+- Cause: the trapezoidal rule rang at the 2 ns maximum step of that bench.
+- Fix: Gear integration for every bench. The same run then gave 2.022 V on the driver.
+
+Sequencer flops over the stress limits (open)
+---------------------------------------------
+
+- Seen: every stress row fails in the kit's dfrtp_1 of the sequencer. The sign-off run gives
+  a peak of 2.31 V at ff_cold (edges, ramp_1us and ramp_10us) and a steady margin of -0.21 V.
+  disturb gives 2.39 V at ff_cold with the +200 mV bounce. The latch, buffer, divider and the
+  switch's covered devices stay within both limits at every corner (stress_peak_stack_v at
+  most 2.09 V, steady_margin_stack_v at least +0.10 V at ff_cold).
+- Cause: the clocked feedback stage of the kit's flop has a node between two devices that
+  are both off in one clock phase. When the flop's master changes state, which it must do
+  once at release, the edge couples 0.2 to 0.35 V onto that node above VDD, and the node
+  holds it for half a clock period. Under the bounce, VDD alone is 2.18 V at the fast
+  corners, so any such node goes past 2.2 V.
+- Attempts:
+
+  1. The kit's SPICE netlist for the hd cells, which has no junction areas: 2.155 V peak and
+     2.004 V steady at tt (sim).
+  2. The kit's extracted layout for the hd cells (parasitics "c"): 2.10 V at tt and
+     2.228 V at ff_cold (sim, trapezoidal); 2.31 V at ff_cold with Gear (sign-off run).
+  3. Seven kit flops alone at ff_cold with toggling data (dfrtp_1, dfrtp_4, dfrbp_1,
+     dfrtn_1, dfstp_1, dfxtp_1, dfbbp_1): 2.27 to 2.33 V. With constant data and only the
+     clear moving, dfrtp_1 still reached 2.18 V in the half period after the clear.
+  4. A sequencer whose flops both hold a constant 1, the second cleared by the first:
+     2.229 V and a steady margin of -0.115 V at ff_cold (sim). No better, so the plain
+     two-flop synchroniser was kept.
+
+- Status: open. Every flop of the kit's library has the same clocked feedback stage, and the
+  sequencer is built from kit cells. The rows stay in the pending list with these figures.

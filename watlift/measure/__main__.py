@@ -1,0 +1,5 @@
+import sys
+
+from .raw import main
+
+sys.exit(main())

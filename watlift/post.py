@@ -1,0 +1,321 @@
+"""Figures of the Watlift benches, printed after each ngspice run."""
+
+import os
+import sys
+
+import numpy as np
+
+from .measure import (
+    MeasureError,
+    bit_compare,
+    crossings,
+    delay_values,
+    deviation_below,
+    disturbance,
+    false_toggles,
+    first_crossing,
+    flatten,
+    follow_time,
+    mim_stress,
+    mos_stress,
+    print_figure,
+    propagation_delays,
+    read_raw,
+    value_at,
+    worst_distortion,
+    worst_max,
+    worst_stress,
+)
+
+NS = 1e-9
+US = 1e-6
+SETTLE = 50 * NS
+
+# Covered devices: every transistor of the IP, the switch's top device whole, and the
+# gate-source, gate-drain and bulk voltages of its second device, which tap3 sets.
+LIMITED_PAIRS = ["gs", "gd", "bs"]
+
+
+class Corner:
+    def __init__(self, environment=os.environ):
+        try:
+            self.vdd = float(environment["SIGNOFF_VDD"])
+            self.vdd3 = float(environment["SIGNOFF_VDD3"])
+            self.vh = float(environment["SIGNOFF_VH"])
+            self.folder = environment["SIGNOFF_DIR"]
+        except KeyError as missing:
+            raise MeasureError(f"environment variable {missing} is not set") from None
+
+    @property
+    def gate_level(self):
+        return (self.vdd3 + self.vh) / 2
+
+
+# DEVICE SETS
+
+def device_sets(folder, copies):
+    """Covered and load-only device lists of each bench copy (rig instance)."""
+    covered, load = [], []
+    for copy in copies:
+        devices = flatten(folder, copy)
+        ip = [device for device in devices if device.name.startswith(f"{copy}.xdut.")]
+        if not ip:
+            raise MeasureError(f"no IP devices under {copy}.xdut")
+        covered += ip
+        switch = {device.name.rsplit(".", 1)[-1]: device for device in devices
+                  if device.name.startswith(f"{copy}.xload.")}
+        missing = {"xp1", "xp2", "xp3", "xp4"} - switch.keys()
+        if missing:
+            raise MeasureError(f"load switch of {copy} lacks {sorted(missing)}")
+        covered += [switch["xp1"], switch["xp2"]]
+        load += [switch["xp2"], switch["xp3"], switch["xp4"]]
+    return covered, load
+
+
+def is_logic(device):
+    """Devices of the VDD domain: the sequencer's and the driver's."""
+    return ".xdut.xseq." in device.name or ".xdut.xdrv." in device.name
+
+
+def domain_figures(raw, covered, limited, steady_windows=None, vdd=None):
+    """Peak (and steady margin) of the stack devices and of the VDD-domain logic apart."""
+    for domain, members in (("stack", [d for d in covered if not is_logic(d)]),
+                            ("logic", [d for d in covered if is_logic(d)])):
+        members = [device for device in members if device.kind in ("nmos", "pmos")]
+        pairs = {name: value for name, value in limited.items()
+                 if any(device.name == name for device in members)} or None
+        print_figure(f"stress_peak_{domain}_v", worst_stress(mos_stress(raw, members, pairs=pairs)).value)
+        if steady_windows is not None:
+            steady = worst_stress(mos_stress(raw, members, windows=steady_windows, pairs=pairs))
+            print_figure(f"steady_margin_{domain}_v", vdd + 0.1 - steady.value)
+
+
+def stress_figures(raw, folder, copies, steady_windows, vdd):
+    covered, load = device_sets(folder, copies)
+    limited = {name: LIMITED_PAIRS for name in (f"{copy}.xload.xp2" for copy in copies)}
+    peak = worst_stress(mos_stress(raw, covered, pairs=limited))
+    steady = worst_stress(mos_stress(raw, covered, windows=steady_windows, pairs=limited))
+    domain_figures(raw, covered, limited, steady_windows, vdd)
+    load_pairs = {name: ["ds"] for name in limited}
+    load_peak = worst_stress(mos_stress(raw, load, pairs=load_pairs))
+    mim = worst_stress(mim_stress(raw, [d for d in covered if d.kind == "mim"]))
+
+    print_figure("stress_peak_v", peak.value)
+    print(f"worst peak: {peak.device} {peak.pair} at {peak.time / NS:.3f} ns")
+    print_block_worst(raw, covered, limited)
+    print_figure("steady_margin_v", vdd + 0.1 - steady.value)
+    print(f"worst steady: {steady.device} {steady.pair} at {steady.time / NS:.3f} ns")
+    print_figure("load_stress_peak_v", load_peak.value)
+    print(f"worst load: {load_peak.device} {load_peak.pair} at {load_peak.time / NS:.3f} ns")
+    print_figure("mim_peak_v", mim.value)
+    return peak
+
+
+def print_block_worst(raw, covered, limited):
+    """One line for each block, to show the margin beside the worst device."""
+    blocks = {}
+    for device in (device for device in covered if device.kind in ("nmos", "pmos")):
+        parts = device.name.split(".")
+        blocks.setdefault(".".join(parts[:3]), []).append(device)
+    for block, devices in sorted(blocks.items()):
+        pairs = {name: value for name, value in limited.items()
+                 if any(device.name == name for device in devices)}
+        worst = worst_stress(mos_stress(raw, devices, pairs=pairs or None))
+        print(f"block {block}: {worst.value:.3f} V, {worst.device} {worst.pair} "
+              f"at {worst.time / NS:.3f} ns")
+
+
+def quiet_windows(raw, corner, copies, start, extra_events=()):
+    """Settled windows: from 50 ns after every edge of in, pg, clk and ready to the next edge."""
+    time = raw.time
+    events = list(extra_events)
+    for copy in copies:
+        for node in ("in", "pg", "clk", "ready"):
+            events += list(crossings(time, raw.node(f"{copy}.{node}"), corner.vdd / 2))
+    events = sorted(instant for instant in events if instant > start) + [time[-1] + 5 * NS]
+    windows, opening = [], start
+    for instant in events:
+        if instant - 5 * NS > opening:
+            windows.append((opening, instant - 5 * NS))
+        opening = max(opening, instant + SETTLE)
+    if not windows:
+        raise MeasureError("no settled window in the run")
+    return windows
+
+
+def rail_reference(raw, prefix, switch_on):
+    """The rail that gate sits on: VDD3 when the switch is on, VH when off."""
+    return raw.node(f"{prefix}.vdd3") if switch_on else raw.node(f"{prefix}.vh")
+
+
+# BENCHES
+
+def edges(raw, corner):
+    time = raw.time
+    vin, gate = raw.node("xa.in"), raw.node("xa.gate")
+    release = first_crossing(time, raw.node("xa.ready"), corner.vdd / 2, "rise")
+    if release is None:
+        raise MeasureError("the sequencer never released the input")
+
+    delays = propagation_delays(time, vin, gate, corner.vdd / 2, corner.gate_level,
+                                inverting=True, max_delay=20 * NS, start=release)
+    if len(delays) < 8:
+        raise MeasureError(f"only {len(delays)} input edges after release")
+    print_figure("delay_rise_ns", worst_max(delay_values(delays, "rise")))
+    print_figure("delay_fall_ns", worst_max(delay_values(delays, "fall")))
+    print_figure("distortion_ns", worst_distortion(delays, polarity="high"))
+
+    # Stage delays, input edge by input edge
+    stages = [
+        ("nand", "xa.in", "xa.xdut.gated_n", True, "vdd", "vdd"),
+        ("buffer", "xa.xdut.gated_n", "xa.xdut.drive_off", False, "vdd", "vdd"),
+        ("inverter", "xa.xdut.drive_off", "xa.xdut.drive_on", True, "vdd", "vdd"),
+        ("coupling", "xa.xdut.drive_off", "xa.xdut.xcore.q", False, "vdd", "gate"),
+        ("output", "xa.xdut.xcore.q", "xa.gate", False, "gate", "gate"),
+    ]
+    levels = {"vdd": corner.vdd / 2, "gate": corner.gate_level}
+    for name, source, target, inverting, source_level, target_level in stages:
+        stage = propagation_delays(time, raw.node(source), raw.node(target), levels[source_level],
+                                   levels[target_level], inverting, 5 * NS, start=release)
+        for edge in ("rise", "fall"):
+            print_figure(f"stage_{name}_{edge}_ns", worst_max(delay_values(stage, edge)))
+
+    ramp_end = first_crossing(time, raw.node("xa.vh"), 0.99 * corner.vh, "rise")
+    if ramp_end is None:
+        raise MeasureError("VH never reaches its rail")
+    steady = quiet_windows(raw, corner, ["xa"], ramp_end + 0.5 * US)
+    stress_figures(raw, corner.folder, ["xa"], steady, corner.vdd)
+
+    # Tap kick at each switch edge, and P2's gate-drain 2 us after the last turn-off
+    edge_times = [delay.input_time for delay in delays]
+    windows = [(instant, instant + 100 * NS) for instant in edge_times]
+    for tap in ("tap2", "tap3"):
+        print_figure(f"{tap}_step_v", disturbance(time, raw.node(f"xa.{tap}"), windows).value)
+    settled = edge_times[-1] + 2 * US
+    p2_gate_drain = np.abs(raw.node("xa.tap3") - raw.node("xa.xload.n2"))
+    print_figure("p2_vgd_settled_v", value_at(time, p2_gate_drain, settled))
+
+
+def ramp(raw, corner):
+    time = raw.time
+    steady = []
+    worst_deviation = None
+    follow = {}
+    for copy, level in (("xlow", "low"), ("xhigh", "high")):
+        pg = raw.node(f"{copy}.pg")
+        pg_rise = first_crossing(time, pg, corner.vdd / 2, "rise")
+        if pg_rise is None:
+            raise MeasureError(f"pg of {copy} never rises")
+        vh_pin = raw.node(f"{copy}.vh")
+        deviation = deviation_below(time, raw.node(f"{copy}.gate"), vh_pin, 0.0, pg_rise)
+        if worst_deviation is None or deviation.value > worst_deviation.value:
+            worst_deviation = deviation
+
+        target = rail_reference(raw, copy, switch_on=(level == "high"))
+        follow[level] = follow_time(time, pg, corner.vdd / 2, raw.node(f"{copy}.ready"),
+                                    corner.vdd / 2, raw.node(f"{copy}.gate"), target,
+                                    0.1 * corner.vdd, end=time[-1])
+
+        ramp_end = first_crossing(time, raw.node(f"{copy}.vh"), 0.99 * corner.vh, "rise")
+        if ramp_end is None:
+            raise MeasureError(f"{copy} never reaches its rails")
+        steady += quiet_windows(raw, corner, [copy], ramp_end + 0.5 * US)
+
+    print_figure("gate_deviation_v", worst_deviation.value)
+    print(f"worst gate deviation at {worst_deviation.time / US:.3f} us")
+    print_figure("follow_low_us", follow["low"])
+    print_figure("follow_high_us", follow["high"])
+    stress_figures(raw, corner.folder, ["xlow", "xhigh"], steady, corner.vdd)
+
+
+def disturb(raw, corner):
+    time = raw.time
+    vin, gate = raw.node("xa.in"), raw.node("xa.gate")
+    # Events are read off the sources: half-way through each bounce edge and each slew.
+    bounce = np.abs(raw.node("vdd_src") - corner.vdd)
+    bounces = [instant - 1 * NS for instant in crossings(time, bounce, 0.1, "rise")]
+    slews = [instant - 2 * NS for instant in crossings(time, raw.node("vh_src") - corner.vh, 0.25)]
+    input_edges = list(crossings(time, vin, corner.vdd / 2))
+    if len(bounces) != 6 or len(slews) != 4:
+        raise MeasureError(f"expected 6 bounces and 4 slew edges, found {len(bounces)} and {len(slews)}")
+
+    midpoint = gate - (raw.node("xa.vdd3") + raw.node("xa.vh")) / 2
+    event_windows, figures, edge_errors = [], {"bounce": [], "slew": []}, 0
+    for kind, starts in (("bounce", bounces), ("slew", slews)):
+        for start in starts:
+            stop = start + 50 * NS
+            edge_inside = [instant for instant in input_edges if start <= instant <= start + 2 * NS]
+            if edge_inside:
+                # An input edge during a bounce must land in the input's state.
+                expected_on = value_at(time, vin, stop) > corner.vdd / 2
+                measured_on = value_at(time, midpoint, stop) < 0
+                edge_errors += int(expected_on != measured_on)
+                continue
+            switch_on = value_at(time, vin, start) > corner.vdd / 2
+            relative = gate - rail_reference(raw, "xa", switch_on)
+            figures[kind].append(disturbance(time, relative, [(start, stop)]).value)
+            event_windows.append((start, stop))
+
+    print_figure("bounce_disturbance_v", worst_max(figures["bounce"]))
+    print_figure("slew_disturbance_v", worst_max(figures["slew"]))
+    print_figure("false_toggles", false_toggles(time, midpoint, 0.0, event_windows))
+    print_figure("bounce_edge_errors", edge_errors)
+
+    covered, _ = device_sets(corner.folder, ["xa"])
+    limited = {"xa.xload.xp2": LIMITED_PAIRS}
+    peak = worst_stress(mos_stress(raw, covered, pairs=limited))
+    print_figure("stress_peak_v", peak.value)
+    print(f"worst peak: {peak.device} {peak.pair} at {peak.time / NS:.3f} ns")
+    print_block_worst(raw, covered, limited)
+    domain_figures(raw, covered, limited)
+
+
+def vh_current(raw, corner):
+    time = raw.time
+    start, stop = 5.6 * US, 8.6 * US
+    if time[-1] < stop:
+        raise MeasureError(f"run ends at {time[-1]:.6g} s, before the averaging window")
+    current = -raw["i(vvh)"]
+    grid = np.linspace(start, stop, 300001)
+    average = np.trapezoid(np.interp(grid, time, current), grid) / (stop - start)
+    print_figure("vh_current_ua", average)
+
+
+def function(raw, corner):
+    time = raw.time
+    samples = np.arange(1.6 * US, 4.09 * US, 50 * NS) + 40 * NS
+    result = bit_compare(time, samples, raw.node("xa.in"), raw.node("xa.pg"), raw.node("xa.clk"),
+                         raw.node("xa.gate"), corner.vdd, corner.vdd3, corner.vh)
+    print_figure("bit_errors", result.errors)
+    print_figure("bits_high", result.bits_off)
+    print_figure("bits_low", result.bits_on)
+
+
+BENCHES = {
+    "edges": edges,
+    "ramp_1us": ramp,
+    "ramp_10us": ramp,
+    "disturb": disturb,
+    "vh_current": vh_current,
+    "function": function,
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m watlift.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    bench = argv[0]
+    try:
+        corner = Corner()
+        raw = read_raw(os.path.join(corner.folder, f"{bench}.raw"))
+        BENCHES[bench](raw, corner)
+    except MeasureError as error:
+        print(f"post {bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
