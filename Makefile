@@ -4,7 +4,7 @@ export TMPDIR := /tmp
 
 .PHONY: all sequencer tables test check main clean
 
-all: sequencer
+all: sequencer tables
 
 # SEQUENCER
 sequencer: build/sequencer.spice
@@ -31,7 +31,9 @@ main: sequencer
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The committed sizing tables must equal the ones just swept.
 check: test all
+	git diff --exit-code -- doc/sizing_tables.rst
 	$(SIGNOFF) run signoff/watlift.toml
 
 clean:

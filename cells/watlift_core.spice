@@ -1,4 +1,6 @@
 .subckt watlift_core drive_on drive_off tap2 gate vdd3 vh vss
+* Drawn in a deep n-well at VH, with the NMOS p-wells at VDD3. The well diodes stay out of
+* the netlist, as Magic does not extract them.
 
 * COUPLING PATHS
 * Two MIMs in series hold at most 2 x VDD each. Ca's bottom plate faces the driver and

@@ -35,7 +35,9 @@ R8 come from the first review of the plan, S1 and S2 from a second one.
      - 6.5 pF of MIM per divider segment, and balancing resistors of 1 MOhm across the
        switch devices. The kick also overstressed MOS capacitors in the divider, which were
        then removed.
-     - edges prints tap2_step_v, tap3_step_v and p2_vgd_settled_v at every corner.
+     - edges prints tap2_step_v, tap3_step_v and p2_vgd_settled_v at every corner. A block
+       run of the divider and switch at ff_cold with 2 pF segments gave tap3 kicks of 0.38 to
+       0.43 V and P1 at 2.23 V, against 0.14 V and 2.03 V with the chosen 6.5 pF.
    * - R4
      - Two front-end cells and port buffers put the falling delay near 1.7 ns at ss_cold.
      - serious

@@ -1,5 +1,3 @@
-"""Waveform plot of one input pulse from an edges run, for the README and the datasheet."""
-
 import sys
 
 import matplotlib

@@ -1,5 +1,3 @@
-"""Figures of the Watlift benches, printed after each ngspice run."""
-
 import os
 import sys
 
