@@ -75,24 +75,29 @@ def is_logic(device):
     return ".xdut.xseq." in device.name or ".xdut.xdrv." in device.name
 
 
+def mos_worst(raw, devices, limited, windows=None):
+    """Worst MOS pair of a device group, each limited device keeping only its own pairs."""
+    members = [device for device in devices if device.kind in ("nmos", "pmos")]
+    names = {device.name for device in members}
+    pairs = {name: value for name, value in limited.items() if name in names} or None
+    return worst_stress(mos_stress(raw, members, windows=windows, pairs=pairs))
+
+
 def domain_figures(raw, covered, limited, steady_windows=None, vdd=None):
     """Peak (and steady margin) of the stack devices and of the VDD-domain logic apart."""
     for domain, members in (("stack", [d for d in covered if not is_logic(d)]),
                             ("logic", [d for d in covered if is_logic(d)])):
-        members = [device for device in members if device.kind in ("nmos", "pmos")]
-        pairs = {name: value for name, value in limited.items()
-                 if any(device.name == name for device in members)} or None
-        print_figure(f"stress_peak_{domain}_v", worst_stress(mos_stress(raw, members, pairs=pairs)).value)
+        print_figure(f"stress_peak_{domain}_v", mos_worst(raw, members, limited).value)
         if steady_windows is not None:
-            steady = worst_stress(mos_stress(raw, members, windows=steady_windows, pairs=pairs))
+            steady = mos_worst(raw, members, limited, steady_windows)
             print_figure(f"steady_margin_{domain}_v", vdd + 0.1 - steady.value)
 
 
 def stress_figures(raw, folder, copies, steady_windows, vdd):
     covered, load = device_sets(folder, copies)
     limited = {name: LIMITED_PAIRS for name in (f"{copy}.xload.xp2" for copy in copies)}
-    peak = worst_stress(mos_stress(raw, covered, pairs=limited))
-    steady = worst_stress(mos_stress(raw, covered, windows=steady_windows, pairs=limited))
+    peak = mos_worst(raw, covered, limited)
+    steady = mos_worst(raw, covered, limited, steady_windows)
     domain_figures(raw, covered, limited, steady_windows, vdd)
     load_pairs = {name: ["ds"] for name in limited}
     load_peak = worst_stress(mos_stress(raw, load, pairs=load_pairs))
@@ -106,27 +111,23 @@ def stress_figures(raw, folder, copies, steady_windows, vdd):
     print_figure("load_stress_peak_v", load_peak.value)
     print(f"worst load: {load_peak.device} {load_peak.pair} at {load_peak.time / NS:.3f} ns")
     print_figure("mim_peak_v", mim.value)
-    return peak
 
 
 def print_block_worst(raw, covered, limited):
     """One line for each block, to show the margin beside the worst device."""
     blocks = {}
     for device in (device for device in covered if device.kind in ("nmos", "pmos")):
-        parts = device.name.split(".")
-        blocks.setdefault(".".join(parts[:3]), []).append(device)
+        blocks.setdefault(".".join(device.name.split(".")[:3]), []).append(device)
     for block, devices in sorted(blocks.items()):
-        pairs = {name: value for name, value in limited.items()
-                 if any(device.name == name for device in devices)}
-        worst = worst_stress(mos_stress(raw, devices, pairs=pairs or None))
+        worst = mos_worst(raw, devices, limited)
         print(f"block {block}: {worst.value:.3f} V, {worst.device} {worst.pair} "
               f"at {worst.time / NS:.3f} ns")
 
 
-def quiet_windows(raw, corner, copies, start, extra_events=()):
+def quiet_windows(raw, corner, copies, start):
     """Settled windows: from 50 ns after every edge of in, pg, clk and ready to the next edge."""
     time = raw.time
-    events = list(extra_events)
+    events = []
     for copy in copies:
         for node in ("in", "pg", "clk", "ready"):
             events += list(crossings(time, raw.node(f"{copy}.{node}"), corner.vdd / 2))
@@ -261,7 +262,7 @@ def disturb(raw, corner):
 
     covered, _ = device_sets(corner.folder, ["xa"])
     limited = {"xa.xload.xp2": LIMITED_PAIRS}
-    peak = worst_stress(mos_stress(raw, covered, pairs=limited))
+    peak = mos_worst(raw, covered, limited)
     print_figure("stress_peak_v", peak.value)
     print(f"worst peak: {peak.device} {peak.pair} at {peak.time / NS:.3f} ns")
     print_block_worst(raw, covered, limited)
