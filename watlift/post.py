@@ -70,58 +70,59 @@ def device_sets(folder, copies):
     return covered, load
 
 
-def is_logic(device):
+def is_logic(name):
     """Devices of the VDD domain: the sequencer's and the driver's."""
-    return ".xdut.xseq." in device.name or ".xdut.xdrv." in device.name
+    return ".xdut.xseq." in name or ".xdut.xdrv." in name
 
 
-def mos_worst(raw, devices, limited, windows=None):
-    """Worst MOS pair of a device group, each limited device keeping only its own pairs."""
-    members = [device for device in devices if device.kind in ("nmos", "pmos")]
-    names = {device.name for device in members}
-    pairs = {name: value for name, value in limited.items() if name in names} or None
-    return worst_stress(mos_stress(raw, members, windows=windows, pairs=pairs))
+def worst_by(results, group):
+    """Worst entry of each group of stress results, grouped by device name."""
+    groups = {}
+    for entry in results:
+        groups.setdefault(group(entry.device), []).append(entry)
+    return {key: worst_stress(entries) for key, entries in groups.items()}
 
 
-def domain_figures(raw, covered, limited, steady_windows=None, vdd=None):
+def domain_figures(peaks, steadies=None, vdd=None):
     """Peak (and steady margin) of the stack devices and of the VDD-domain logic apart."""
-    for domain, members in (("stack", [d for d in covered if not is_logic(d)]),
-                            ("logic", [d for d in covered if is_logic(d)])):
-        print_figure(f"stress_peak_{domain}_v", mos_worst(raw, members, limited).value)
-        if steady_windows is not None:
-            steady = mos_worst(raw, members, limited, steady_windows)
-            print_figure(f"steady_margin_{domain}_v", vdd + 0.1 - steady.value)
+    domain = lambda name: "logic" if is_logic(name) else "stack"  # noqa: E731
+    worst_peak = worst_by(peaks, domain)
+    worst_steady = worst_by(steadies, domain) if steadies is not None else {}
+    for name in ("stack", "logic"):
+        if name not in worst_peak:
+            raise MeasureError(f"no {name} devices to measure")
+        print_figure(f"stress_peak_{name}_v", worst_peak[name].value)
+        if steadies is not None:
+            print_figure(f"steady_margin_{name}_v", vdd + 0.1 - worst_steady[name].value)
+
+
+def print_block_worst(peaks):
+    """One line for each block, to show the margin beside the worst device."""
+    block = lambda name: ".".join(name.split(".")[:3])  # noqa: E731
+    for name, worst in sorted(worst_by(peaks, block).items()):
+        print(f"block {name}: {worst.value:.3f} V, {worst.device} {worst.pair} "
+              f"at {worst.time / NS:.3f} ns")
 
 
 def stress_figures(raw, folder, copies, steady_windows, vdd):
     covered, load = device_sets(folder, copies)
     limited = {name: LIMITED_PAIRS for name in (f"{copy}.xload.xp2" for copy in copies)}
-    peak = mos_worst(raw, covered, limited)
-    steady = mos_worst(raw, covered, limited, steady_windows)
-    domain_figures(raw, covered, limited, steady_windows, vdd)
+    peaks = mos_stress(raw, covered, pairs=limited)
+    steadies = mos_stress(raw, covered, windows=steady_windows, pairs=limited)
+    peak, steady = worst_stress(peaks), worst_stress(steadies)
+    domain_figures(peaks, steadies, vdd)
     load_pairs = {name: ["ds"] for name in limited}
     load_peak = worst_stress(mos_stress(raw, load, pairs=load_pairs))
     mim = worst_stress(mim_stress(raw, [d for d in covered if d.kind == "mim"]))
 
     print_figure("stress_peak_v", peak.value)
     print(f"worst peak: {peak.device} {peak.pair} at {peak.time / NS:.3f} ns")
-    print_block_worst(raw, covered, limited)
+    print_block_worst(peaks)
     print_figure("steady_margin_v", vdd + 0.1 - steady.value)
     print(f"worst steady: {steady.device} {steady.pair} at {steady.time / NS:.3f} ns")
     print_figure("load_stress_peak_v", load_peak.value)
     print(f"worst load: {load_peak.device} {load_peak.pair} at {load_peak.time / NS:.3f} ns")
     print_figure("mim_peak_v", mim.value)
-
-
-def print_block_worst(raw, covered, limited):
-    """One line for each block, to show the margin beside the worst device."""
-    blocks = {}
-    for device in (device for device in covered if device.kind in ("nmos", "pmos")):
-        blocks.setdefault(".".join(device.name.split(".")[:3]), []).append(device)
-    for block, devices in sorted(blocks.items()):
-        worst = mos_worst(raw, devices, limited)
-        print(f"block {block}: {worst.value:.3f} V, {worst.device} {worst.pair} "
-              f"at {worst.time / NS:.3f} ns")
 
 
 def quiet_windows(raw, corner, copies, start):
@@ -262,11 +263,12 @@ def disturb(raw, corner):
 
     covered, _ = device_sets(corner.folder, ["xa"])
     limited = {"xa.xload.xp2": LIMITED_PAIRS}
-    peak = mos_worst(raw, covered, limited)
+    peaks = mos_stress(raw, covered, pairs=limited)
+    peak = worst_stress(peaks)
     print_figure("stress_peak_v", peak.value)
     print(f"worst peak: {peak.device} {peak.pair} at {peak.time / NS:.3f} ns")
-    print_block_worst(raw, covered, limited)
-    domain_figures(raw, covered, limited)
+    print_block_worst(peaks)
+    domain_figures(peaks)
 
 
 def vh_current(raw, corner):
