@@ -41,14 +41,4 @@ xcgate gate vh sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, gate within 0.12 V
 xcdec vh vdd3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF of MIM over the MOS part
 xmdec vh vdd3 vh vh sky130_fd_pr__pfet_01v8 w=7 l=10 m=8 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 8 x 0.6 pF beneath the MIM
 
-* ESTIMATED WIRE LOADS
-cwq q vh 2f $ estimated wire load
-cwqb qb vh 2f $ estimated wire load
-cwmidon mid_on vss 3f $ estimated wire load and Cb bottom plate
-cwmidoff mid_off vss 3f $ estimated wire load and Cb bottom plate
-cwdon drive_on vss 3f $ estimated Ca bottom plate
-cwdoff drive_off vss 3f $ estimated Ca bottom plate
-cwqn qn vh 2f $ estimated wire load
-cwqbn qbn vh 2f $ estimated wire load
-cwgate gate vss 10f $ estimated wire load to the switch
 .ends watlift_core

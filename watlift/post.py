@@ -18,8 +18,11 @@ from .measure import (
     mos_stress,
     print_figure,
     propagation_delays,
+    settled_windows,
     read_raw,
     value_at,
+    values_at_crossings,
+    worst_min,
     worst_distortion,
     worst_max,
     worst_stress,
@@ -132,15 +135,7 @@ def quiet_windows(raw, corner, copies, start):
     for copy in copies:
         for node in ("in", "pg", "clk", "ready"):
             events += list(crossings(time, raw.node(f"{copy}.{node}"), corner.vdd / 2))
-    events = sorted(instant for instant in events if instant > start) + [time[-1] + 5 * NS]
-    windows, opening = [], start
-    for instant in events:
-        if instant - 5 * NS > opening:
-            windows.append((opening, instant - 5 * NS))
-        opening = max(opening, instant + SETTLE)
-    if not windows:
-        raise MeasureError("no settled window in the run")
-    return windows
+    return settled_windows(events, start, time[-1], SETTLE, 5 * NS)
 
 
 def rail_reference(raw, prefix, switch_on):
@@ -180,6 +175,8 @@ def edges(raw, corner):
         for edge in ("rise", "fall"):
             print_figure(f"stage_{name}_{edge}_ns", worst_max(delay_values(stage, edge)))
 
+    coupled_steps(raw, corner, release)
+
     ramp_end = first_crossing(time, raw.node("xa.vh"), 0.99 * corner.vh, "rise")
     if ramp_end is None:
         raise MeasureError("VH never reaches its rail")
@@ -194,6 +191,24 @@ def edges(raw, corner):
     settled = edge_times[-1] + 2 * US
     p2_gate_drain = np.abs(raw.node("xa.tap3") - raw.node("xa.xload.n2"))
     print_figure("p2_vgd_settled_v", value_at(time, p2_gate_drain, settled))
+
+
+def coupled_steps(raw, corner, release):
+    """Latch nodes above VDD3 at the end of their own drive edge, before regeneration.
+
+    A rising input drops drive_off, which pushes q down, and then raises drive_on, which
+    pushes qb up. A falling input does the opposite. The least-pushed node is the worst.
+    """
+    time, vdd3 = raw.time, raw.node("xa.vdd3")
+    ends = {"rise": 0.9 * corner.vdd, "fall": 0.1 * corner.vdd}
+    sides = (("q", "drive_off", "fall", "rise"), ("q", "drive_off", "rise", "fall"),
+             ("qb", "drive_on", "rise", "rise"), ("qb", "drive_on", "fall", "fall"))
+    for node, drive, drive_edge, input_edge in sides:
+        level = raw.node(f"xa.xdut.xcore.{node}") - vdd3
+        values = values_at_crossings(time, raw.node(f"xa.xdut.{drive}"), ends[drive_edge],
+                                     drive_edge, level, start=release)
+        worst = worst_max(values) if drive_edge == "fall" else worst_min(values)
+        print_figure(f"coupled_{node}_{input_edge}_v", worst)
 
 
 def ramp(raw, corner):

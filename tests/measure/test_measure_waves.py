@@ -10,6 +10,8 @@ from watlift.measure import (
     false_toggles,
     follow_time,
     propagation_delays,
+    settled_windows,
+    values_at_crossings,
     pulse_distortions,
     worst_distortion,
     worst_max,
@@ -175,3 +177,43 @@ def test_deviation_below():
     assert peak.value == pytest.approx(0.12)
     assert 50.5 * NS <= peak.time <= 59.5 * NS
     assert deviation_below(TIME, gate, vh, 10 * NS, 40 * NS).value == 0.0
+
+
+# VALUES AT CROSSINGS
+
+def test_values_at_crossings_reads_each_falling_edge():
+    trigger = ramps(TIME, VDD, [(20 * NS, 0.0, 100e-12), (50 * NS, VDD, 100e-12), (80 * NS, 0.0, 100e-12)])
+    node = ramps(TIME, 0.0, [(10 * NS, 1.0, 1 * NS), (60 * NS, 3.0, 1 * NS)])
+    values = values_at_crossings(TIME, trigger, 0.1 * VDD, "fall", node)
+    assert values == pytest.approx([1.0, 3.0], abs=1e-6)
+
+
+def test_values_at_crossings_keeps_the_direction():
+    trigger = ramps(TIME, 0.0, [(20 * NS, VDD, 100e-12), (50 * NS, 0.0, 100e-12)])
+    node = ramps(TIME, 0.0, [(30 * NS, 2.0, 1 * NS)])
+    assert values_at_crossings(TIME, trigger, VDD / 2, "rise", node) == pytest.approx([0.0], abs=1e-6)
+    assert values_at_crossings(TIME, trigger, VDD / 2, "fall", node) == pytest.approx([2.0], abs=1e-6)
+
+
+def test_values_at_crossings_without_a_crossing_fails():
+    with pytest.raises(MeasureError):
+        values_at_crossings(TIME, np.full_like(TIME, VDD), VDD / 2, "fall", TIME)
+
+
+# SETTLED WINDOWS
+
+def test_settled_windows_between_events():
+    windows = settled_windows([3 * US, 1 * US], 0.5 * US, 5 * US, 50 * NS, 5 * NS)
+    expected = [0.5 * US, 0.995 * US, 1.05 * US, 2.995 * US, 3.05 * US, 5 * US]
+    assert [edge for pair in windows for edge in pair] == pytest.approx(expected)
+
+
+def test_settled_windows_wait_for_an_edge_before_start():
+    windows = settled_windows([0.98 * US], 1 * US, 2 * US, 50 * NS, 5 * NS)
+    assert len(windows) == 1
+    assert windows[0] == pytest.approx((1.03 * US, 2 * US))
+
+
+def test_settled_windows_with_no_room_fail():
+    with pytest.raises(MeasureError):
+        settled_windows([1.002 * US, 1.04 * US], 1 * US, 1.06 * US, 50 * NS, 5 * NS)

@@ -102,6 +102,14 @@ def first_crossing(time, values, level, direction, start=None, stop=None):
     return float(found[0]) if len(found) else None
 
 
+def values_at_crossings(time, trigger, level, direction, values, start=None, stop=None):
+    """Values of a waveform at each crossing of a trigger waveform."""
+    instants = crossings(time, trigger, level, direction, start, stop)
+    if not len(instants):
+        raise MeasureError(f"trigger never crosses {level:.6g} ({direction})")
+    return [value_at(time, values, float(instant)) for instant in instants]
+
+
 # DELAY AND DISTORTION
 
 def propagation_delays(
@@ -232,6 +240,22 @@ def false_toggles(time, values, threshold, windows):
 
 
 # FOLLOW AND DEVIATION
+
+def settled_windows(events, start, end, settle, guard):
+    """From settle after each event to guard before the next, between start and end.
+
+    An event shortly before start still holds the first window back by its settling time.
+    """
+    events = sorted(events) + [end + guard]
+    windows, opening = [], start
+    for instant in events:
+        if instant - guard > opening:
+            windows.append((opening, instant - guard))
+        opening = max(opening, instant + settle)
+    if not windows:
+        raise MeasureError("no settled window in the run")
+    return windows
+
 
 def settle_time(time, values, target, tolerance, start, stop):
     """Start of the last stretch up to stop in which |values - target| <= tolerance; None if

@@ -1,5 +1,6 @@
 import csv
 
+from ..rst import grid_table, heading
 from . import decks
 from .corners import GMID_CORNERS, INVERTER_CORNERS
 
@@ -17,21 +18,6 @@ def write_csv(path, table):
 
 def _csv_value(value):
     return f"{value:.5g}" if isinstance(value, float) else value
-
-
-def grid_table(header, body):
-    cells = [header] + body
-    widths = [max(len(row[column]) for row in cells) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-
-    def line(row):
-        return "  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip()
-
-    return [rule, line(header), rule] + [line(row) for row in body] + [rule, ""]
-
-
-def heading(text, mark):
-    return [text, mark * len(text), ""]
 
 
 def significant(value, digits=3):
