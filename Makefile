@@ -35,9 +35,11 @@ tables:
 
 # MAIN JOB
 # Typical function and edges benches, with a plot of the first input pulse.
-main: sequencer
-	$(SIGNOFF) sim signoff/watlift.toml function edges --corner tt --samples 0 --out build/main
-	$(PYTHON) -m watlift.plot build/main/spec/edges/tt/edges.raw build/main/edges_tt.png
+# The plot is made even when a row misses, and the sim's exit status is kept.
+main: sequencer layout
+	status=0; \
+	$(SIGNOFF) sim signoff/watlift.toml function edges --corner tt --samples 0 --out build/main || status=$$?; \
+	$(PYTHON) -m watlift.plot build/main/spec/edges/tt/edges.raw build/main/edges_tt.png && exit $$status
 
 # STUDIES
 # Runs outside CI, each writing its note under doc/.

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed against the specification by working concrete cases through it. The
 table keeps each fault that was found, its fix, and the bench or test that now shows it. R1 to
-R8 come from the first review of the plan, S1 and S2 from a second one.
+R8 come from the first review of the plan, S1 and S2 from a second one, and L1 to L3 from a
+review of the landed whole circuit, read from its netlists, its sign-off run and its waveforms.
 
 .. list-table::
    :header-rows: 1
@@ -70,10 +71,10 @@ R8 come from the first review of the plan, S1 and S2 from a second one.
      - Rows marked extracted (delay, distortion, the model's delay) are judged on the
        schematic core, because a configuration of kind models does not ask for extraction.
      - serious
-     - Not built yet. Once the core is drawn, the edges, distortion and model decks must
-       include the extracted core netlist at all five corners, fail when it is missing, and
-       label their figures as extracted. Until then the rows are listed as pending.
-     - Pending list (extracted_rows).
+     - The core is drawn, and ``signoff/watlift.toml`` gives its layout, so every bench of
+       that configuration simulates the extracted core at all five corners and in both
+       mismatch runs. A missing layout voids the runs.
+     - The sign-off run, whose log reports the core as extracted.
    * - S2
      - No bench switched the input during a VDD bounce, and the bounce bench's stress had no
        limit.
@@ -83,3 +84,31 @@ R8 come from the first review of the plan, S1 and S2 from a second one.
        switch devices stay at 2.09 V or below. The row is missed in kit cells of the VDD
        domain, whose supply alone is 2.18 V during the bounce at the fast corners.
      - disturb_stress_peak, listed as pending.
+   * - L1
+     - The stack devices stayed within both stress limits only as printed figures, so a
+       change that overstressed the latch would still land while the specification's stress
+       rows stand open in kit cells.
+     - serious
+     - Project rows hold stress_peak_stack_v to 2.2 V and steady_margin_stack_v to at least 0
+       in edges, ramp_1us and ramp_10us, and stress_peak_stack_v of disturb to 2.2 V, at
+       every corner. They were met when added and gate from then on.
+     - stack_switching_peak, stack_switching_steady, stack_ramp_1us_peak,
+       stack_ramp_1us_steady, stack_ramp_10us_peak, stack_ramp_10us_steady,
+       stack_disturb_peak.
+   * - L2
+     - The kit flops (dfrtp_1 at release, dfstp_1 on the opposite transition) and the
+       driver's buf_8 under the +200 mV bounce exceed the stress limits at ff_cold.
+     - serious
+     - None with kit cells. The specification's stress rows stay as written, unmet and
+       pending with their attempts. No stack device is weakened and the covered set is
+       unchanged.
+     - The stress rows at every corner, and the one-flop runs of ``make flop-study``.
+   * - L3
+     - Drawn wiring on q and qb lowers k, which raises the coupled plateau before the latch
+       regenerates and delays the output at ss_cold.
+     - moderate
+     - The coupling paths are mirror images with matched wiring to q and qb, and the latch
+       nodes see only top plates. k stays within 0.65 to 0.85 on the extracted core.
+     - edges prints the coupled level of q and qb at the end of their drive edges
+       (coupled_q_rise_v and the like), coupling holds k in the whole circuit, and the
+       core's own configuration holds it on the core alone.

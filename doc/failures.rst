@@ -3,8 +3,9 @@ Design failures
 
 Each failure met while building Watlift, with its cause and fix. Figures name the run that
 gave them. "Scratch" is a one-corner ngspice run of the driver and core outside the sign-off
-configuration, and "sim" is ``signoff sim`` of one bench at one corner. All are schematic
-figures.
+configuration, and "sim" is ``signoff sim`` of one bench at one corner. Figures from before
+the core was drawn are schematic, and later ones say whether the core was schematic or
+extracted.
 
 Latch woke up on after a rail ramp
 ----------------------------------
@@ -96,5 +97,39 @@ Sequencer flops over the stress limits (open)
      2.229 V and a steady margin of -0.115 V at ff_cold (sim). No better, so the plain
      two-flop synchroniser was kept.
 
+- Single flops: ``make flop-study`` runs one kit flop at a time from the kit's plain SPICE
+  (see the note Kit flop stress). At ff_cold, dfrtp_1 reaches 2.35 V across its master
+  feedback PMOS when RESET_B is released in a low clock phase, and dfstp_1 reaches 2.37 to
+  2.39 V across its slave feedback PMOS when Q falls from 1 to 0. Both nodes float until the
+  next clock edge, above VDD + 0.1 V for the whole half period. At tt the steady figure is
+  2.04 to 2.07 V against 1.90 V. A set-type flop therefore moves the kick to the other
+  transition and does not remove it.
 - Status: open. Every flop of the kit's library has the same clocked feedback stage, and the
   sequencer is built from kit cells. The rows stay in the pending list with these figures.
+
+Coupling ratio at the top of its window without wiring
+------------------------------------------------------
+
+- Seen: ``make crossings`` on the schematic core after its estimated wire loads were removed,
+  before the layout was given to the sign-off configuration. coupling_q reached 0.8504 at
+  ss_cold with the passives high, and ``signoff sim`` of coupling gave 0.8503 at ss_hot,
+  against 0.85.
+- Cause: with high MIM capacitance and no wiring on q, Ca and Cb outweigh the latch node's
+  own capacitance by more than the plan allowed for. The ratio then carries q close to a
+  rail at every edge.
+- Fix: none in the circuit. The drawn core puts 6 fF of wiring on q and qb and 16 fF on each
+  middle node, and the same runs on the extracted core give 0.727 to 0.774 on q and 0.686
+  to 0.738 on qb over the ten crossings. A change of layout that removes that wiring would
+  move k back towards 0.85, which the coupling rows catch.
+
+Extracted core slower than the schematic
+----------------------------------------
+
+- Seen: edges at ss_cold (sim) gave 0.99 ns rising and 0.97 ns falling on the extracted core,
+  against 0.76 and 0.84 ns on the schematic with estimated wire loads. The output stage took
+  0.60 and 0.74 ns against 0.49 and 0.51 ns.
+- Cause: the middle nodes carry 16 fF (Rmid, the bottom plate of Cb and its wiring) against
+  3 fF estimated, so k at ss_cold fell from about 0.75 to 0.69 on qb. The latch regenerates
+  from a smaller step, and q crosses the first stage's threshold later.
+- Fix: none needed against the 1.5 ns row. The stretch row of 0.6 ns was already missed at
+  the slow corners and stays listed.

@@ -13,6 +13,10 @@ Watlift is a high-side level shifter for SKY130 (sky130A). It takes a 1.8 V logi
   VH ── compensated res_high_po and MIM divider ── tap3 (3/4 VH), tap2 (1/2 VH), tap1 (1/4 VH) ──> switch P2 to P4
 ```
 
+The drawn core, from `make layout-png` (61.3 um x 82.4 um):
+
+![Core layout](doc/core_layout.png)
+
 ## Blocks
 
 | Block | File | Ports |
@@ -20,13 +24,17 @@ Watlift is a high-side level shifter for SKY130 (sky130A). It takes a 1.8 V logi
 | Top | `cells/watlift.spice` | in pg clk ready vdd vss vdd3 vh gate tap1 tap2 tap3 |
 | Sequencer | `rtl/sequencer.sv`, built to `build/sequencer.spice` | clk pg in ready gated_n vdd vss |
 | Driver | `cells/watlift_driver.spice` | gated_n drive_on drive_off vdd vss |
-| Core | `cells/watlift_core.spice` | drive_on drive_off tap2 gate vdd3 vh vss |
+| Core | `cells/watlift_core.spice`, drawn by `layout/watlift_core.tcl` | drive_on drive_off tap2 gate vdd3 vh vss |
 | Bias | `cells/watlift_bias.spice` | vh vss tap1 tap2 tap3 |
 | Load (benches only) | `benches/load_switch.spice` | gate tap1 tap2 tap3 vh_load out |
 
 The sequencer is two sky130_fd_sc_hd flops cleared while pg is low and one NAND2 kit cell, so exactly one gate stands between `in` and the driver. `ready` rises at the second clock edge after pg. The driver's buf_8 drives the off path's MIM itself and one inverter makes drive_on from it. The core holds per side two cap_mim_m3_1 in series (so none holds more than 2 x VDD), their middle node held at tap2 through Rmid (Rmid x (Ca + Cb) = 50 ns), the latch with its off-state imbalance, a dummy first buffer stage on qb, the two-inverter output buffer, a 0.2 pF MIM that holds the switch gate to VH during a rail ramp, and VDD3 to VH decoupling. The divider is four equal res_high_po segments (1.2 MOhm) shunted by stacked MIMs, compensated for the plate load of each tap. The first-cut sizes cite the gm/ID and inverter tables in `doc/sizing_tables.rst`, which `make tables` writes from ngspice sweeps.
 
 Users must place balancing resistors of about 1 MOhm across each device of the stacked switch, as the load model does, so that its inner nodes sit at the tap voltages while it is off.
+
+## Core layout
+
+The core is drawn by one Magic script on the kit's device generators (`make layout`, which writes `build/layout/watlift_core.gds`), and measures 61.3 um x 82.4 um (5050 um2). The latch, the dummy first stage and the output buffer sit in one deep n-well at VH, ringed by n-well at VH, with the NMOS devices in the isolated p-well, which their own guard rings tie to VDD3. The two coupling paths and their Rmid resistors are mirror images on either side of the latch, the latch pairs and the dummy and first stages are mirrored about the centre, and the decoupling MIM covers the eight MOS capacitors below. The Rmid resistors sit on the substrate, whose only tap is vss. Every bench of the sign-off run simulates the extracted core (capacitance only), and `signoff/watlift_core.toml` checks the drawn core alone with DRC, LVS and its own coupling rows.
 
 ## Results
 
@@ -74,22 +82,31 @@ A whole sign-off run took 4 minutes of wall time on 8 cores.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on this machine, which runs the benches at every corner and judges each figure against the locked limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is in the pending list, and the design is then not signed off. It also needs ngspice, Yosys, OpenROAD and the sky130A kit under `$PDK_ROOT`, and Python 3 with NumPy and pytest (matplotlib for the plot).
+The project needs `signoff`, the sign-off command installed on this machine, which runs the benches at every corner and judges each figure against the locked limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is in the pending list, and the design is then not signed off. It also needs ngspice, Yosys, OpenROAD, Magic, Netgen and the sky130A kit under `$PDK_ROOT`, Python 3 with NumPy and pytest (matplotlib for the plot), and KLayout's Python module for the layout picture.
 
 ## Commands
 
-Run the main job, the typical function and edges benches with a plot of one input pulse in `build/main/edges_tt.png`:
+Run the main job, the typical function and edges benches with a plot of one input pulse in `build/main/edges_tt.png` (it exits non-zero while a row misses at tt, after plotting):
 
 ```
 make main
 ```
 
-Run the tests (pytest, the sequencer build and the whole sign-off run), as CI does:
+Draw the core into `build/layout/watlift_core.gds`, and render `doc/core_layout.png` from it:
+
+```
+make layout
+make layout-png
+```
+
+Run the tests (pytest, the sequencer, tables and layout builds, and the whole sign-off run of both configurations), as CI does:
 
 ```
 make check
 ```
 
-The plot below is one input pulse of the tt edges run above, written by `python3 -m watlift.plot` (schematic).
+Two studies run outside CI and write their notes under `doc/`. `make crossings` runs function, edges, ramp_1us, disturb and coupling at the ten corner crossings that the specification's ranges allow beyond the sign-off corners (`doc/crossings.rst`), and exits non-zero while a row misses there. `make flop-study` runs single kit flops at ff_cold and tt (`doc/flop_study.rst`).
+
+The plot below is one input pulse of the tt edges run of `make main`, with the extracted core, written by `python3 -m watlift.plot`.
 
 ![Edges at tt](doc/edges_tt.png)
