@@ -74,7 +74,8 @@ review of the landed whole circuit, read from its netlists, its sign-off run and
      - The core is drawn, and ``signoff/watlift.toml`` gives its layout, so every bench of
        that configuration simulates the extracted core at all five corners and in both
        mismatch runs. A missing layout voids the runs.
-     - The sign-off run, whose log reports the core as extracted.
+     - The sign-off run. Its notes name only the driver, bias and load as simulated from
+       SPICE, and the cells of every run carry the core extracted by Magic.
    * - S2
      - No bench switched the input during a VDD bounce, and the bounce bench's stress had no
        limit.

@@ -38,47 +38,63 @@ The core is drawn by one Magic script on the kit's device generators (`make layo
 
 ## Results
 
-All figures come from the sign-off run of 2026-12-20 (`signoff run signoff/watlift.toml`, the command that CI runs), on the schematic: the core is not drawn yet, so no figure is extracted and none comes from a model. Each row is the worst over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless it names one.
+All figures come from the sign-off run of 2026-12-20 as CI makes it (`.ci/run` in a fresh clone, which runs `signoff run signoff/watlift_core.toml` and `signoff run signoff/watlift.toml`). Every bench simulates the extracted core (Magic, capacitance only) at all five corners and in both mismatch runs. The driver, bias and load stay schematic, and the kit cells are the kit's own layouts extracted with capacitance. signoff labels each row "on the schematic" for that reason, and lists the three schematic blocks in its notes. No figure comes from a model. Each row is the worst over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless it names one. The last column gives the worst figure of the previous landing, whose core was the schematic with estimated wire loads.
 
-| Row | Limit | tt | Worst | Status |
-|---|---|---|---|---|
-| function_typical, function (bit errors) | 0 | 0 of 50 bits | 0 at every corner | met |
-| delay_rise | 1.5 ns, extracted | 0.47 ns | 0.76 ns (ss_cold) | met on the schematic, extraction pending |
-| delay_fall | 1.5 ns, extracted | 0.52 ns | 0.84 ns (ss_cold) | met on the schematic, extraction pending |
-| distortion | 0.5 ns, extracted | 0.050 ns | 0.083 ns (ss_cold) | met on the schematic, extraction pending |
-| distortion_mismatch (30 samples, tt) | 0.5 ns | | 0.060 ns | met on the schematic, extraction pending |
-| stress_switching_peak | 2.2 V | 2.04 V | 2.31 V (ff_cold) | missed in the sequencer's kit flops |
-| stress_switching_steady (margin) | 0 V | -0.10 V | -0.21 V (ff_cold) | missed in the sequencer's kit flops |
-| stress_ramp_1us_peak, stress_ramp_10us_peak | 2.2 V | 2.04 V | 2.31 V (ff_cold) | missed in the sequencer's kit flops |
-| stress_ramp_1us_steady, stress_ramp_10us_steady | 0 V | -0.12 V | -0.21 V (ff_cold) | missed in the sequencer's kit flops |
-| ramp_1us_gate | 0.3 V | 0.084 V | 0.119 V (ss_cold) | met |
-| ramp_10us_gate | 0.3 V | 0.064 V | 0.101 V (ss_cold) | met |
-| startup_mismatch (20 samples, tt) | 0.3 V | | 0.088 V | met |
-| release_low and release_high, both ramps | 4 us | 1.30 us | 1.30 us | met |
-| bounce_disturbance | 0.3 V | 0.01 mV | 0.02 mV (ff_hot) | met, stretch met |
-| slew_disturbance | 0.3 V | 0.8 mV | 1.0 mV (ss_cold) | met, stretch met |
-| false_toggles | 0 | 0 | 0 | met |
-| vh_current (tt only) | 25 uA | 7.5 uA | | met |
-| model_delay | 20 % | | | model not built |
-| logic_bench, flow rows | | | | sequencer bench and flow not built |
-| delay stretch rows | 0.6 ns | 0.52 ns | 0.84 ns (ss_cold) | missed (stretch) |
+| Row | Limit | tt | Worst, extracted core | Schematic core | Status |
+|---|---|---|---|---|---|
+| function_typical, function (bit errors) | 0 | 0 of 50 bits | 0 at every corner | 0 | met |
+| delay_rise | 1.5 ns | 0.547 ns | 0.986 ns (ss_cold) | 0.76 ns | met |
+| delay_fall | 1.5 ns | 0.576 ns | 0.970 ns (ss_cold) | 0.84 ns | met |
+| distortion | 0.5 ns | 0.031 ns | 0.053 ns (ff_cold) | 0.083 ns | met |
+| distortion_mismatch (30 samples, tt) | 0.5 ns | | 0.058 ns | 0.060 ns | met |
+| stress_switching_peak | 2.2 V | 2.04 V | 2.31 V (ff_cold) | 2.31 V | missed in the sequencer's kit flops |
+| stress_switching_steady (margin) | 0 V | -0.10 V | -0.21 V (ff_cold) | -0.21 V | missed in the sequencer's kit flops |
+| stress_ramp_1us_peak, stress_ramp_10us_peak | 2.2 V | 2.04 V | 2.31 V (ff_cold) | 2.31 V | missed in the sequencer's kit flops |
+| stress_ramp_1us_steady, stress_ramp_10us_steady | 0 V | -0.12 V | -0.21 V (ff_cold) | -0.21 V | missed in the sequencer's kit flops |
+| ramp_1us_gate | 0.3 V | 0.041 V | 0.058 V (ss_cold) | 0.119 V | met |
+| ramp_10us_gate | 0.3 V | 0.032 V | 0.051 V (ss_cold) | 0.101 V | met |
+| startup_mismatch (20 samples, tt) | 0.3 V | | 0.042 V | 0.088 V | met |
+| release_low and release_high, both ramps | 4 us | 1.30 us | 1.30 us | 1.30 us | met |
+| bounce_disturbance | 0.3 V | 0.01 mV | 0.02 mV (ss_hot) | 0.02 mV | met, stretch met |
+| slew_disturbance | 0.3 V | 0.3 mV | 0.4 mV (ss_cold) | 1.0 mV | met, stretch met |
+| false_toggles | 0 | 0 | 0 | 0 | met |
+| vh_current (tt only) | 25 uA | 7.58 uA | | 7.5 uA | met |
+| model_delay | 20 % | | | | model not built |
+| logic_bench, flow rows | | | | | sequencer bench and flow not built |
+| delay stretch rows | 0.6 ns | 0.576 ns | 0.986 ns (ss_cold) | 0.84 ns | missed (stretch) |
 
-Project rows and figures with no row, from the same run:
+Project rows, from the same run:
+
+| Row | Figure | Limit | tt | Worst | Status |
+|---|---|---|---|---|---|
+| stack_switching_peak | edges.stress_peak_stack_v | 2.2 V | 1.86 V | 2.07 V (ff_hot) | met |
+| stack_switching_steady | edges.steady_margin_stack_v | 0 V | +0.10 V | +0.078 V (ff_hot) | met |
+| stack_ramp_1us_peak, stack_ramp_10us_peak | ramp_*.stress_peak_stack_v | 2.2 V | 1.86 V | 2.04 V (ff_cold) | met |
+| stack_ramp_1us_steady, stack_ramp_10us_steady | ramp_*.steady_margin_stack_v | 0 V | +0.10 V | +0.089 V (ff_hot) | met |
+| stack_disturb_peak | disturb.stress_peak_stack_v | 2.2 V | 1.92 V | 2.11 V (ff_hot) | met |
+| disturb_stress_peak | disturb.stress_peak_v | 2.2 V | 2.12 V | 2.39 V (ff_cold) | missed in kit cells |
+| coupling_q, coupling_qb | .ac ratio, whole circuit | 0.65 to 0.85 | 0.754 and 0.715 | 0.687 (qb, ff_hot) to 0.774 | met |
+| core_coupling_q, core_coupling_qb | .ac ratio, core alone | 0.65 to 0.85 | 0.744 and 0.729 | 0.705 (qb, ff_hot) to 0.765 | met |
+
+The stack rows cover the core, the bias, switch P1 whole and P2's gate-source, gate-drain and bulk pairs. The core's own configuration gives SIGNOFF PASS: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched, and the planted layout fault (one latch NMOS outside the deep n-well) caught by LVS.
+
+Figures with no row, from the same run:
 
 | Figure | Limit | tt | Worst |
 |---|---|---|---|
-| disturb_stress_peak (input edges during a +200 mV bounce) | 2.2 V | 2.11 V | 2.39 V (ff_cold), missed in kit cells |
-| coupling_q and coupling_qb (.ac, latch held) | 0.65 to 0.85 | 0.80 and 0.76 | 0.74 to 0.81 over corners, met |
-| Stress of the stack devices (latch, buffer, switch P1 and P2), edges | none | 1.87 V | 2.07 V (ff_hot) |
-| Steady margin of the stack devices, edges | none | +0.10 V | +0.079 V (ff_hot) |
-| Stress of the stack devices, disturb | none | 1.92 V | 2.11 V (ff_hot) |
-| load_stress_peak_v (P2 drain-source, P3, P4) | none | 5.03 V | 5.65 V (ff_cold) |
-| Largest MIM voltage | 5.0 V (kit) | 3.79 V | 4.20 V (ff_hot) |
+| q and qb above VDD3 at the end of their drive edge, input rising (coupled_q_rise_v, coupled_qb_rise_v) | none | 0.64 V and 1.21 V | q 0.60 V and qb 1.05 V at ss_cold, 0.66 V and 1.37 V at ff_cold |
+| the same, input falling (coupled_qb_fall_v, coupled_q_fall_v) | none | 0.54 V and 1.03 V | qb 0.54 V and q 0.85 V at ss_cold, 0.56 V and 1.17 V at ff_cold |
+| load_stress_peak_v (P2 drain-source, P3, P4) | none | 5.07 V | 5.65 V (ff_cold) |
+| Largest MIM voltage | 5.0 V (kit) | 3.83 V | 4.25 V (ff_hot) |
 | tap3 kick at a switch edge | 0.2 V (plan) | 0.12 V | 0.17 V (ff_hot) |
 
-The stress rows miss only in the kit's flops and buffer of the VDD domain. A node inside the kit's dfrtp_1 floats above VDD for half a clock period after the flop changes state at release. The Design failures notes (section Sequencer flops over the stress limits) give the analysis and the attempts. The load's P2 drain-source, P3 and P4 exceed 2.2 V because the specification fixes the switch's middle gates at divider taps. Adaptive middle-device bias, the 5 x VDD follow-on, is the fix. Every row that is not met stands in `signoff/pending` with its reason.
+The last landing's schematic core, with its estimated wire loads, gave q 0.54 V and qb 1.14 V at ss_cold and 0.60 V and 1.46 V at ff_cold for a rising input, and qb 0.45 V and q 0.91 V at ss_cold and 0.46 V and 1.26 V at ff_cold for a falling one (`signoff sim` of edges with `--schematic`). The drawn wiring lowers k, so the pushed node moves less, and the latch still regenerates at every corner.
 
-A whole sign-off run took 4 minutes of wall time on 8 cores.
+The stress rows miss only in the VDD-domain kit cells. A node inside the kit's dfrtp_1 floats above VDD for half a clock period after the flop changes state at release, and under the +200 mV bounce the kit's NAND2 reaches 2.24 V at ff_hot. The Design failures notes (section Sequencer flops over the stress limits) give the analysis and the attempts, and the Kit flop stress note gives single-flop runs. The load's P2 drain-source, P3 and P4 exceed 2.2 V because the specification fixes the switch's middle gates at divider taps. Adaptive middle-device bias, the 5 x VDD follow-on, is the fix. Every row that is not met stands in `signoff/pending` with its reason.
+
+`make crossings` ran the shortest benches at ten corner crossings with the extracted core (the Corner crossings note). Every function, delay, distortion, ramp, disturbance, coupling and stack row is met there, and only the kit-cell stress rows miss, worst 2.44 V in disturb at ss with VDD 1.98 V and -40 C.
+
+The whole CI run took 3 minutes of wall time on 8 cores.
 
 ## Tools
 
