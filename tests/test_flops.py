@@ -149,7 +149,7 @@ def test_failed_simulator_fails(tmp_path):
     deck = tmp_path / "a.sp"
     deck.write_text("* nothing\n.end\n")
     with pytest.raises(MeasureError, match="exited with 1"):
-        flops.run_decks([deck], tmp_path, command=("false",))
+        flops.run_decks([deck], command=("false",))
 
 
 def test_study_failure_exits_nonzero(tmp_path, monkeypatch):

@@ -1,8 +1,7 @@
 import csv
 import os
-import subprocess
 import sys
-import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -16,6 +15,8 @@ from .measure import (
     value_at,
     worst_stress,
 )
+from .ngspice import SimulationError, run_batch
+from .rst import grid_table
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "flops"
@@ -281,42 +282,18 @@ def write_deck(run, folder, cells_path, model_path):
 
 # RUNS
 
-def run_decks(decks, folder, command=("ngspice", "-b")):
+def run_decks(decks, command=("ngspice", "-b")):
     """Run decks in batch, a few at a time. Any failed run fails the lot once all are done."""
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    pending = list(decks)
-    running = {}
-    failures = []
-    try:
-        while pending or running:
-            while pending and len(running) < PARALLEL_RUNS:
-                deck = pending.pop(0)
-                deck.with_suffix(".raw").unlink(missing_ok=True)
-                log = deck.with_suffix(".log").open("w")
-                running[deck] = (None, log, time.monotonic())
-                process = subprocess.Popen([*command, deck.name], cwd=folder, stdout=log,
-                                           stderr=subprocess.STDOUT, env=environment)
-                running[deck] = (process, log, time.monotonic())
-            time.sleep(0.2)
+    def run(deck):
+        deck.with_suffix(".raw").unlink(missing_ok=True)
+        try:
+            run_batch(deck, RUN_TIMEOUT, command)
+        except SimulationError as error:
+            return str(error)
+        return None
 
-            for deck, (process, log, started) in list(running.items()):
-                code = process.poll()
-                if code is None and time.monotonic() - started < RUN_TIMEOUT:
-                    continue
-                if code is None:
-                    process.kill()
-                    process.wait()
-                    failures.append(f"{deck.name} ran past {RUN_TIMEOUT} s")
-                elif code != 0:
-                    failures.append(f"{deck.name} exited with {code}, see {deck.with_suffix('.log')}")
-                log.close()
-                del running[deck]
-    finally:
-        for process, log, _ in running.values():
-            if process is not None and process.poll() is None:
-                process.kill()
-                process.wait()
-            log.close()
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        failures = [failure for failure in pool.map(run, decks) if failure]
     if failures:
         raise MeasureError("; ".join(failures))
 
@@ -417,14 +394,6 @@ def measure(run, deck, devices):
 
 # NOTE
 
-def table(header, rows):
-    widths = [max(len(cell) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
-             for row in [header, *rows]]
-    return "\n".join([rule, lines[0], rule, *lines[1:], rule])
-
-
 def main_results(results):
     return [result for result in results if result.run.max_step == MAX_STEP]
 
@@ -442,7 +411,7 @@ def results_table(results):
         ])
     header = ["Cell", "Case", "Corner", "Load", "Peak (V)", "Peak device and pair",
               "Steady (V)", "Steady device and pair", "VDD + 0.1 V"]
-    return table(header, rows)
+    return "\n".join(grid_table(header, rows)[:-1])
 
 
 def kick_text(results):
@@ -576,7 +545,7 @@ def study(folder=BUILD):
         deck, devices = write_deck(run, folder, cells_path, model_path)
         runs.append((run, deck, devices))
 
-    run_decks([deck for _, deck, _ in runs], folder)
+    run_decks([deck for _, deck, _ in runs])
     return [measure(*run) for run in runs]
 
 

@@ -1,7 +1,7 @@
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from ..ngspice import run_batch
 from . import decks
 from .corners import GMID_CORNERS, INVERTER_CORNERS
 
@@ -28,29 +28,9 @@ def _write(path, text):
     return path
 
 
-def run_deck(deck):
-    log = deck.with_suffix(".log")
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", deck.name],
-            cwd=deck.parent,
-            capture_output=True,
-            text=True,
-            timeout=RUN_LIMIT_S,
-        )
-    except FileNotFoundError as error:
-        raise SweepError("ngspice not found") from error
-    except subprocess.TimeoutExpired as error:
-        raise SweepError(f"{deck.name} ran past {RUN_LIMIT_S} s") from error
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SweepError(f"{deck.name} failed (exit {result.returncode}), see {log}")
-    return result.stdout
-
-
 def run_all(jobs):
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        outputs = list(pool.map(lambda job: run_deck(job[2]), jobs))
+        outputs = list(pool.map(lambda job: run_batch(job[2], RUN_LIMIT_S), jobs))
     return [(kind, corner, deck, output) for (kind, corner, deck), output in zip(jobs, outputs)]
 
 
