@@ -2,19 +2,29 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 export TMPDIR := /tmp
 
-.PHONY: all sequencer tables layout layout-png crossings flop-study test check main clean
+.PHONY: all sequencer tables layout layout-png crossings flop-study bounce-sweep logic flow-check datasheet test check main clean
 
 all: sequencer tables layout
 
 # SEQUENCER
+FLOW_WORK := build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/sequencer/base
+FLOW_SOURCES := rtl/sequencer.sv $(wildcard flow/sequencer/*.mk flow/sequencer/*.sdc) flow/sequencer/floorplan.tcl flow/sequencer/padding.tcl flow/sequencer/post_cts.tcl
+
 sequencer: build/sequencer.spice
 
-# Point the Yosys command history into build, because Yosys writes it even in batch mode.
-build/sequencer.spice: rtl/sequencer.sv flow/sequencer/synth.tcl flow/sequencer/netlist.tcl flow/sequencer/subckt.py
+# The stock flow only follows its own steps' files, so a changed source starts it afresh.
+# Yosys writes its command history even in batch mode, so point that into the build.
+$(FLOW_RESULTS)/6_final.odb: $(FLOW_SOURCES)
+	rm -rf $(FLOW_WORK)
+	mkdir -p $(FLOW_WORK)
+	XDG_STATE_HOME=$(CURDIR)/$(FLOW_WORK) $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=flow/sequencer/config.mk WORK_HOME=$(FLOW_WORK) NUM_CORES=2 finish > $(FLOW_WORK)/flow.log 2>&1 || { tail -30 $(FLOW_WORK)/flow.log; exit 1; }
+	test -s $@
+
+build/sequencer.spice: $(FLOW_RESULTS)/6_final.odb flow/sequencer/netlist.tcl flow/sequencer/subckt.py
 	mkdir -p build/sequencer
-	rm -f build/sequencer/sequencer.v build/sequencer/sequencer.cdl $@
-	XDG_STATE_HOME=$(CURDIR)/build/sequencer yosys -q -l build/sequencer/yosys.log -c flow/sequencer/synth.tcl
-	openroad -no_init -no_splash -exit -log build/sequencer/openroad.log flow/sequencer/netlist.tcl
+	rm -f build/sequencer/sequencer.cdl
+	FLOW_RESULTS=$(FLOW_RESULTS) openroad -no_init -no_splash -exit -threads 1 -log build/sequencer/openroad.log flow/sequencer/netlist.tcl
 	$(PYTHON) flow/sequencer/subckt.py build/sequencer/sequencer.cdl $@
 
 # CORE LAYOUT
@@ -48,6 +58,31 @@ crossings: sequencer layout
 
 flop-study:
 	$(PYTHON) -m watlift.flops
+
+# MODEL
+# The model bench at every corner, its bounce grid, and one transistor point at tt. Writes
+# doc/bounce_sweep.rst and build/bounce_sweep/bounce_sweep.csv, failures included.
+bounce-sweep: sequencer layout
+	$(PYTHON) -m watlift.model.sweep
+
+# SEQUENCER LOGIC
+# Set LOGIC_DESIGN to a gate-level Verilog netlist of the sequencer to run the same benches on it.
+LOGIC_DESIGN ?= rtl/sequencer.sv
+
+logic:
+	$(PYTHON) -m watlift.logic $(LOGIC_DESIGN)
+
+# SEQUENCER FLOW
+# Times the routed database of the build, which it never rebuilds.
+flow-check:
+	@$(PYTHON) flow/sequencer/check.py $(FLOW_SOURCES)
+
+# DATASHEET
+# Results table and plots from a finished sign-off run and the model's bounce sweep.
+SIGNOFF_RUN ?= build/signoff/watlift
+BOUNCE_SWEEP ?= build/bounce_sweep/sweep.csv
+datasheet:
+	$(PYTHON) -m watlift.datasheet $(SIGNOFF_RUN) $(BOUNCE_SWEEP) doc
 
 # TESTS AND SIGN-OFF
 test:

@@ -1,12 +1,14 @@
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build/sequencer.spice"
+ROUTED = ROOT / "build/sequencer/sequencer.cdl"
 KIT_SPICE = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
@@ -52,6 +54,22 @@ def test_cells_from_kit(netlist):
     for name, cell, nets in instances:
         assert cell in cells, f"{name}: {cell} is not a kit cell"
         assert len(nets) == len(cells[cell]), f"{name}: pin count of {cell}"
+
+
+def test_cells_simulated_extracted(netlist):
+    _, instances = netlist
+    configuration = tomllib.loads((ROOT / "signoff/watlift.toml").read_text())
+    extracted = {cell["name"] for cell in configuration["cell"] if cell.get("schematic") == "" and cell.get("parasitics") == "c"}
+    missing = {cell for _, cell, _ in instances} - extracted
+    assert not missing, f"no extracted [[cell]] entry for {sorted(missing)}"
+
+
+def test_routed_cells_kept(netlist):
+    _, instances = netlist
+    routed = [line.split()[0] for line in ROUTED.read_text().splitlines() if line.startswith("X")]
+    taps = [name for name in routed if name.startswith("XTAP_")]
+    assert taps, "the routed netlist has no tap cells"
+    assert sorted(name for name, _, _ in instances) == sorted(set(routed) - set(taps))
 
 
 def test_one_nand_from_in_to_gated_n(netlist):

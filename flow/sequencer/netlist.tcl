@@ -1,17 +1,4 @@
 set kit $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 
-# READ
-read_lef $kit/techlef/sky130_fd_sc_hd__nom.tlef
-read_lef $kit/lef/sky130_fd_sc_hd.lef
-read_liberty $kit/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-read_verilog build/sequencer/sequencer.v
-link_design sequencer
-
-# SUPPLIES
-add_global_connection -net vdd -pin_pattern {^VPWR$} -power
-add_global_connection -net vdd -pin_pattern {^VPB$}
-add_global_connection -net vss -pin_pattern {^VGND$} -ground
-add_global_connection -net vss -pin_pattern {^VNB$}
-global_connect
-
+read_db $::env(FLOW_RESULTS)/6_final.odb
 write_cdl -masters $kit/cdl/sky130_fd_sc_hd.cdl build/sequencer/sequencer.cdl
