@@ -80,7 +80,7 @@ flow-check:
 # DATASHEET
 # Results table and plots from a finished sign-off run and the model's bounce sweep.
 SIGNOFF_RUN ?= build/signoff/watlift
-BOUNCE_SWEEP ?= build/bounce_sweep/sweep.csv
+BOUNCE_SWEEP ?= build/bounce_sweep/bounce_sweep.csv
 datasheet:
 	$(PYTHON) -m watlift.datasheet $(SIGNOFF_RUN) $(BOUNCE_SWEEP) doc
 

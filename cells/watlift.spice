@@ -1,6 +1,13 @@
 .subckt watlift in pg clk ready vdd vss vdd3 vh gate tap1 tap2 tap3
 xseq clk pg in ready gated_n vdd vss sequencer
-xdrv gated_n drive_on drive_off vdd vss watlift_driver
+
+* OFF PATH BUFFER
+* The kit buffer is placed here, not in the driver block, so that it is simulated from the kit's
+* extracted layout like the sequencer's cells. Inside a schematic block it would be the kit's
+* plain SPICE, which has no junctions.
+xbuf gated_n vss vss vdd vdd drive_off sky130_fd_sc_hd__buf_8 $ buf_8, about 60 ps edge into Ca and the on inverter
+
+xdrv drive_off drive_on vdd vss watlift_driver
 xcore drive_on drive_off tap2 gate vdd3 vh vss watlift_core
 xbias vh vss tap1 tap2 tap3 watlift_bias
 .ends watlift

@@ -401,7 +401,7 @@ def figure_table(bench, runs, crossings=CROSSINGS):
 
 
 def is_logic(block):
-    return block.endswith((".xseq", ".xdrv"))
+    return block.endswith((".xseq", ".xbuf", ".xdrv"))
 
 
 def stress_words(run, figure):

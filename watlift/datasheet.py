@@ -184,7 +184,7 @@ def read_sweep(path):
     return records
 
 
-def plot_bounce(records, image_path, edge_ns=1.0):
+def plot_bounce(records, image_path, edge_ns=0.25):
     figure, axis = plt.subplots(figsize=(6.0, 3.2))
     for corner in CORNERS:
         points = sorted((amplitude, latch) for name, edge, amplitude, latch in records
@@ -195,6 +195,7 @@ def plot_bounce(records, image_path, edge_ns=1.0):
     if not axis.lines:
         raise MeasureError(f"the sweep has no {edge_ns:g} ns edge")
     axis.set_xlabel(f"VDD bounce amplitude, {edge_ns:g} ns edges (mV)")
+    axis.set_title("model, worse output state", fontsize=9)
     axis.set_ylabel("latch-node disturbance (mV)")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)

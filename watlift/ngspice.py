@@ -1,9 +1,27 @@
 import os
+import re
 import subprocess
 
 
 class SimulationError(RuntimeError):
     pass
+
+
+# ngspice exits with 0 after most errors, so its output is read for them too.
+FAILURES = (
+    re.compile(r"^\s*Error\b", re.IGNORECASE),
+    re.compile(r"\baborted\b"),
+    re.compile(r"Warning from checkvalid"),
+    re.compile(r"doAnalyses:"),
+    re.compile(r"[Tt]imestep too small"),
+    re.compile(r"singular matrix", re.IGNORECASE),
+    re.compile(r"no such vector", re.IGNORECASE),
+    re.compile(r"measurement .* failed", re.IGNORECASE),
+)
+
+
+def failure_lines(output):
+    return [line.strip() for line in output.splitlines() if any(pattern.search(line) for pattern in FAILURES)]
 
 
 def run_batch(deck, limit_s, command=("ngspice", "-b")):
@@ -20,4 +38,7 @@ def run_batch(deck, limit_s, command=("ngspice", "-b")):
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SimulationError(f"{deck.name} exited with {result.returncode}, see {log}")
+    failures = failure_lines(result.stdout + "\n" + result.stderr)
+    if failures:
+        raise SimulationError(f"{deck.name}: {failures[0]} (see {log})")
     return result.stdout

@@ -74,8 +74,8 @@ def device_sets(folder, copies):
 
 
 def is_logic(name):
-    """Devices of the VDD domain: the sequencer's and the driver's."""
-    return ".xdut.xseq." in name or ".xdut.xdrv." in name
+    """Devices of the VDD domain: the sequencer's, the off-path buffer's and the driver's."""
+    return any(f".xdut.{block}." in name for block in ("xseq", "xbuf", "xdrv"))
 
 
 def worst_by(results, group):

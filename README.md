@@ -22,13 +22,13 @@ The drawn core, from `make layout-png` (61.3 um x 82.4 um):
 | Block | File | Ports |
 |---|---|---|
 | Top | `cells/watlift.spice` | in pg clk ready vdd vss vdd3 vh gate tap1 tap2 tap3 |
-| Sequencer | `rtl/sequencer.sv`, built to `build/sequencer.spice` | clk pg in ready gated_n vdd vss |
+| Sequencer | `rtl/sequencer.sv`, routed by `flow/sequencer/config.mk` to `build/sequencer.spice` | clk pg in ready gated_n vdd vss |
 | Driver | `cells/watlift_driver.spice` | gated_n drive_on drive_off vdd vss |
 | Core | `cells/watlift_core.spice`, drawn by `layout/watlift_core.tcl` | drive_on drive_off tap2 gate vdd3 vh vss |
 | Bias | `cells/watlift_bias.spice` | vh vss tap1 tap2 tap3 |
 | Load (benches only) | `benches/load_switch.spice` | gate tap1 tap2 tap3 vh_load out |
 
-The sequencer is two sky130_fd_sc_hd flops cleared while pg is low and one NAND2 kit cell, so exactly one gate stands between `in` and the driver. `ready` rises at the second clock edge after pg. The driver's buf_8 drives the off path's MIM itself and one inverter makes drive_on from it. The core holds per side two cap_mim_m3_1 in series (so none holds more than 2 x VDD), their middle node held at tap2 through Rmid (Rmid x (Ca + Cb) = 50 ns), the latch with its off-state imbalance, a dummy first buffer stage on qb, the two-inverter output buffer, a 0.2 pF MIM that holds the switch gate to VH during a rail ramp, and VDD3 to VH decoupling. The divider is four equal res_high_po segments (1.2 MOhm) shunted by stacked MIMs, compensated for the plate load of each tap. The first-cut sizes cite the gm/ID and inverter tables in `doc/sizing_tables.rst`, which `make tables` writes from ngspice sweeps.
+The sequencer is two sky130_fd_sc_hd flops cleared while pg is low and one NAND2 kit cell, so exactly one gate stands between `in` and the driver. `ready` rises at the second clock edge after pg. It is placed and routed by the stock OpenROAD flow on a 45 um x 45 um die, and the decks simulate the routed netlist, which also holds a tie cell and the three clkbuf_1 of the clock tree. The driver's buf_8 drives the off path's MIM itself and one inverter makes drive_on from it. The core holds per side two cap_mim_m3_1 in series (so none holds more than 2 x VDD), their middle node held at tap2 through Rmid (Rmid x (Ca + Cb) = 50 ns), the latch with its off-state imbalance, a dummy first buffer stage on qb, the two-inverter output buffer, a 0.2 pF MIM that holds the switch gate to VH during a rail ramp, and VDD3 to VH decoupling. The divider is four equal res_high_po segments (1.2 MOhm) shunted by stacked MIMs, compensated for the plate load of each tap. The first-cut sizes cite the gm/ID and inverter tables in `doc/sizing_tables.rst`, which `make tables` writes from ngspice sweeps.
 
 Users must place balancing resistors of about 1 MOhm across each device of the stacked switch, as the load model does, so that its inner nodes sit at the tap voltages while it is off.
 
@@ -98,7 +98,7 @@ The whole CI run took 3 minutes of wall time on 8 cores.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on this machine, which runs the benches at every corner and judges each figure against the locked limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is in the pending list, and the design is then not signed off. It also needs ngspice, Yosys, OpenROAD, Magic, Netgen and the sky130A kit under `$PDK_ROOT`, Python 3 with NumPy and pytest (matplotlib for the plot), and KLayout's Python module for the layout picture.
+The project needs `signoff`, the sign-off command installed on this machine, which runs the benches at every corner and judges each figure against the locked limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is in the pending list, and the design is then not signed off. It also needs ngspice, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout (the flow's last step and the layout picture), Magic, Netgen, Icarus Verilog and the sky130A kit under `$PDK_ROOT`, and Python 3 with NumPy, pytest and matplotlib.
 
 ## Commands
 
@@ -119,6 +119,14 @@ Run the tests (pytest, the sequencer, tables and layout builds, and the whole si
 
 ```
 make check
+```
+
+The sequencer has its own targets. `make sequencer` runs the stock OpenROAD flow on `rtl/sequencer.sv` into `build/flow` and writes the routed netlist `build/sequencer.spice` that every deck includes. `make flow-check` times the routed database at the slow and fast Liberty corners and counts its violations, and `make logic` runs the self-checking testbench and the reset test in Icarus (`LOGIC_DESIGN=` a gate-level netlist runs them on that instead of the RTL):
+
+```
+make sequencer
+make flow-check
+make logic
 ```
 
 Two studies run outside CI and write their notes under `doc/`. `make crossings` runs function, edges, ramp_1us, disturb and coupling at the ten corner crossings that the specification's ranges allow beyond the sign-off corners (`doc/crossings.rst`), and exits non-zero while a row misses there. `make flop-study` runs single kit flops at ff_cold and tt (`doc/flop_study.rst`).
