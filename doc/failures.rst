@@ -133,3 +133,36 @@ Extracted core slower than the schematic
   from a smaller step, and q crosses the first stage's threshold later.
 - Fix: none needed against the 1.5 ns row. The stretch row of 0.6 ns was already missed at
   the slow corners and stays listed.
+
+Off-path buffer simulated from the kit's plain SPICE
+----------------------------------------------------
+
+- Seen: every bench's cell netlist held the kit's plain SPICE view of buf_8, with no junction
+  areas, although the configuration asks for the kit's extracted layout of that cell. The
+  buffer sat inside the driver block, and a schematic block brings its kit cells in as they
+  are. The other kit cells, instantiated at the top or in the sequencer, were extracted.
+- Fix: buf_8 is now placed at the top level, and the driver block holds the on inverter
+  alone. Edges at ss_cold on the extracted core (sim) went from 0.986 and 0.970 ns to
+  1.042 and 1.049 ns, coupling at tt stayed at 0.756 and 0.711, and the model's error at
+  ss_cold stayed at 2.4 %.
+
+ngspice errors that passed as clean runs
+----------------------------------------
+
+- Seen: the model's block decks first ran through the shared batch runner, which judged a
+  run by ngspice's exit status alone. ngspice exits with 0 after an unknown subcircuit or an
+  aborted analysis, so such a run would have been read as clean. The sizing sweep and the
+  flop study used the same runner.
+- Fix: the runner now also fails on error lines in ngspice's output (an error, an aborted
+  analysis, a timestep too small, a singular matrix, a missing vector or a failed measure).
+  ``make tables`` gave the same sizing note afterwards.
+
+Model's latch fit at half the coupling capacitance
+--------------------------------------------------
+
+- Seen: with Ca and Cb at half their area (the planted fault of the coupling capacitors), k
+  falls to 0.60 on q and 0.57 on qb at tt. Only one of the model bench's five drive
+  amplitudes still flips the latch block, so the regeneration fit has too few points and the
+  bench exits with an error after printing k.
+- Status: kept. The fit needs three flipped steps, and the coupling rows catch such a core
+  before the model is needed. The model covers k within the rows' 0.65 to 0.85.
