@@ -66,8 +66,9 @@ bounce-sweep: sequencer layout
 	$(PYTHON) -m watlift.model.sweep
 
 # SEQUENCER LOGIC
-# Set LOGIC_DESIGN to a gate-level Verilog netlist of the sequencer to run the same benches on it.
-LOGIC_DESIGN ?= rtl/sequencer.sv
+# The RTL and the routed netlist of the last flow run. The routed netlist is not a prerequisite,
+# so that a changed RTL is simulated without rerunning the flow.
+LOGIC_DESIGN ?= rtl/sequencer.sv $(FLOW_RESULTS)/6_final.v
 
 logic:
 	$(PYTHON) -m watlift.logic $(LOGIC_DESIGN)

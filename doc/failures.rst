@@ -104,6 +104,11 @@ Sequencer flops over the stress limits (open)
   next clock edge, above VDD + 0.1 V for the whole half period. At tt the steady figure is
   2.04 to 2.07 V against 1.90 V. A set-type flop therefore moves the kick to the other
   transition and does not remove it.
+- Routed sequencer: with the netlist of the OpenROAD flow, whose clock reaches the flops
+  through three clkbuf_1, the sign-off run gives a peak of 2.23 V at ff_cold (ready_reg) and
+  steady margins down to -0.24 V at ss_cold (ramp_10us). The peak is lower than the 2.31 V
+  of the synthesised netlist, and the kick is still there. The cause of the change was not
+  traced.
 - Status: open. Every flop of the kit's library has the same clocked feedback stage, and the
   sequencer is built from kit cells. The rows stay in the pending list with these figures.
 

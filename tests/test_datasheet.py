@@ -74,3 +74,14 @@ def test_sweep_records(tmp_path):
         read_sweep(write(tmp_path, "bad.csv", text.replace("20\n", "x\n")))
     with pytest.raises(MeasureError, match="missing"):
         read_sweep(write(tmp_path, "short.csv", "corner,edge_ns\ntt,1\n"))
+
+
+def test_printed_figures_and_stamp(tmp_path):
+    from watlift.datasheet import generated_line, read_printed
+    log = write(tmp_path, "command.log", "input rise: NAND2 54.7 ps\nmodel_k_q = 0.742\ndelay_error_pct = 2.81\n")
+    assert read_printed(log, ["model_k_q", "delay_error_pct"]) == {"model_k_q": 0.742, "delay_error_pct": 2.81}
+    with pytest.raises(MeasureError, match="model_jitter_ps"):
+        read_printed(log, ["model_k_q", "model_jitter_ps"])
+    with pytest.raises(MeasureError, match="not a number"):
+        read_printed(write(tmp_path, "bad.log", "model_k_q = nan0\n"), ["model_k_q"])
+    assert generated_line("/work/clone/build/signoff/watlift").endswith("in build/signoff/watlift. Do not edit.")

@@ -110,21 +110,23 @@ def output_dir():
 
 
 def main(argv):
-    design = Path(argv[0]) if argv else DEFAULT_DESIGN
-    if not design.is_absolute():
-        design = ROOT / design
+    designs = [Path(name) for name in argv] or [DEFAULT_DESIGN]
+    designs = [design if design.is_absolute() else ROOT / design for design in designs]
     try:
-        if not design.is_file():
-            raise LogicError(f"missing design {design}")
         models = kit_models()
         out = output_dir()
-        shown = design.relative_to(ROOT) if design.is_relative_to(ROOT) else design
         total = 0
-        for bench in BENCHES:
-            failures, checks, counts = run_bench(bench, design, models, out)
-            extra = "".join(f", {name} {value}" for name, value in counts.items())
-            print(f"{bench} on {shown}: {failures} failed of {checks} checks{extra}")
-            total += failures
+        for index, design in enumerate(designs):
+            if not design.is_file():
+                raise LogicError(f"missing design {design}")
+            shown = design.relative_to(ROOT) if design.is_relative_to(ROOT) else design
+            folder = out / f"design{index}"
+            folder.mkdir(exist_ok=True)
+            for bench in BENCHES:
+                failures, checks, counts = run_bench(bench, design, models, folder)
+                extra = "".join(f", {name} {value}" for name, value in counts.items())
+                print(f"{bench} on {shown}: {failures} failed of {checks} checks{extra}")
+                total += failures
     except LogicError as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,158 @@
+Watlift high-side level shifter
+===============================
+
+Watlift takes a 1.8 V logic input to the gate of the top device of a stacked PMOS output switch, which swings between VDD3 (3 x VDD) and VH (4 x VDD). It is built from SKY130 1.8 V devices only, and no device sees more than VDD + 0.1 V in steady state or 2.2 V at any instant, except where the unmet figures below say so.
+
+Each input edge crosses the 3 x VDD gap through two MIM capacitors in series into a cross-coupled latch in a deep n-well at VH. The latch holds its state statically and powers up off, with the switch gate at VH. A two-inverter buffer drives the switch gate, and a compensated resistor and MIM divider across VH biases the switch's middle gates. A small sequencer holds the input off until power-good has been synchronised to a 1 MHz clock, so that release is at most an ordinary input edge.
+
+Features:
+
+- Propagation delay of 0.57 to 0.60 ns at tt and at most 1.05 ns at every corner, pulse-width distortion below 0.07 ns with mismatch.
+- No static current in the level shifter itself. The divider takes about 6 uA from VH.
+- Switch gate within 0.06 V of VH during 1 us and 10 us rail ramps.
+- No false toggle under 200 mV of VDD bounce or a 0.5 V rail slew in 2 ns.
+- Latch, capacitors and output buffer drawn in 61.3 um x 82.4 um.
+
+Block diagram
+-------------
+
+::
+
+  VDD domain                                 :  VDD3 to VH domain, deep n-well at VH
+                                             :
+  in ────────┐                               :     Ca        Cb
+  pg ──┐     NAND2 ── buf_8 ─────────── drive_off ─||── mid ──||── q ───┐
+  clk ─┴ sync┘ (hd)     (hd) └─ inverter ─ drive_on ─||── mid ──||── qb ──┴ latch ── buffer ── gate ──> switch P1
+       └── ready                             :           │                      (2 inverters)
+                                             :         Rmid to tap2
+  VH ── compensated res_high_po and MIM divider ── tap3 (3/4 VH), tap2 (1/2 VH), tap1 (1/4 VH) ──> switch P2 to P4
+
+.. figure:: core_layout.png
+   :width: 60%
+
+   The drawn core (latch, coupling capacitors, Rmid, output buffer, gate hold and decoupling). Deep n-well at VH, NMOS devices in the isolated p-well at VDD3.
+
+Pins
+----
+
+=========  =========  ======  ==========================  ============================================
+Pin        Direction  Domain  Level                       Function
+=========  =========  ======  ==========================  ============================================
+in         input      VDD     0 or VDD, 100 ps edges      logic input, high turns the switch on
+pg         input      VDD     0 or VDD                    power-good, low clears the sequencer at once
+clk        input      VDD     0 or VDD, 1 MHz             sequencer clock
+ready      output     VDD     0 or VDD                    high once the input is released
+gate       output     stack   VDD3 (on) or VH (off)       gate of the switch's top device
+tap3       output     stack   3/4 x VH                    gate bias of the switch's second device
+tap2       output     stack   1/2 x VH                    gate bias of the third device, and Rmid
+tap1       output     stack   1/4 x VH                    gate bias of the fourth device
+vdd        supply     VDD     1.62 to 1.98 V              logic and capacitor drivers
+vdd3       supply     stack   3 x VDD                     latch and buffer low rail
+vh         supply     stack   4 x VDD                     latch and buffer high rail, deep n-well
+vss        ground                                         substrate and logic ground
+=========  =========  ======  ==========================  ============================================
+
+Operating conditions
+--------------------
+
+=============================  ===================  ==========================================
+Quantity                       Range                Note
+=============================  ===================  ==========================================
+VDD                            1.62 to 1.98 V
+VDD3                           3 x VDD              4.86 to 5.94 V
+VH                             4 x VDD              6.48 to 7.92 V
+Junction temperature           -40 to 125 C
+Rail ramp at power-up          1 us to 10 us        every stack rail ramps with VDD
+Input edges                    100 ps               through 50 Ohm
+Clock                          1 MHz
+Switch gate load               about 0.3 pF         a stacked PMOS switch sized for 5 mA
+=============================  ===================  ==========================================
+
+Operation
+---------
+
+While pg is low the sequencer's flops are cleared, ready is low and the input cannot reach the capacitor drivers. The rails ramp together from zero, the drain junctions hold the latch nodes near VDD3 until its PMOS devices turn on, and the latch's size imbalance then resolves it off, with gate at VH. The second rising clock edge after pg releases the input, so a high input arrives as one ordinary set edge. When pg falls, ready falls at once and the switch turns off. Without a clock the input is never released.
+
+A rising input raises drive_on and lowers drive_off. Each edge steps the two latch nodes by k x VDD in opposite directions, with k between 0.65 and 0.85 over corners in the extracted core, and the latch regenerates and drives gate to VDD3 through the buffer. A falling input does the opposite.
+
+Application requirements
+------------------------
+
+- Balancing resistors of about 1 MOhm across each device of the stacked switch, so that its inner nodes sit at the tap voltages while it is off. All results below were simulated with them.
+- VDD3 must come through no more than 10 Ohm, with on-chip decoupling between VDD3 and VH as drawn in the core (1.8 pF of MIM over 4.8 pF of MOS capacitance). The benches feed VDD3 through 10 Ohm, and VDD and VH through 1 Ohm.
+- VDD, VDD3 and VH must ramp together at power-up, with pg low until they have settled.
+- Decoupling on the application side goes only between neighbouring rails (VDD3 to VH, or VDD to VSS), never across more than 2 x VDD, because no 1.8 V device or MIM may hold more.
+- The middle gates of the switch take tap1 to tap3 directly. A load on the taps other than the switch's gates moves them.
+
+Results
+-------
+
+.. include:: datasheet_results.rst
+
+The table above is the sign-off run of ``.ci/run`` in a fresh clone on 2026-12-20 (``signoff run signoff/watlift.toml``), written into this folder by ``make datasheet``. Every transistor bench simulates the core from its extracted layout (Magic, capacitance only) and the kit cells of the sequencer, the off-path buffer and the bench's inv_1 from the kit's layouts extracted the same way. The driver's inverter, the bias divider and the load switch stay schematic, with junction areas and estimated wire loads. The source column says "extracted core" for those figures. Mismatch rows give the worst of their samples under tt. The stack rows at the end are the project's own, and hold the core, the bias, switch P1 and P2's gate pairs to the specification's stress limits.
+
+The drawn core measures 61.3 um x 82.4 um (5050 um2), and the routed sequencer 45 um x 45 um. Figures that no row names, from the same run:
+
+=================================================  ==================  ==================================
+Figure                                             tt                  Worst
+=================================================  ==================  ==================================
+Current from VH at 1 MHz                           7.58 uA             (tt only)
+q, qb above VDD3 after their drive edge, rising    0.65 V, 1.21 V      0.62 V, 1.06 V at ss_cold
+Load switch P2 drain-source, P3, P4                5.07 V              5.65 V at ff_cold
+=================================================  ==================  ==================================
+
+Delay and distortion at each corner, from the same run:
+
+.. figure:: datasheet_delay.png
+   :width: 70%
+
+The switch gate during a 1 us ramp, for both input levels, at tt and ss_cold. The lower panels show how far gate stays below VH until pg rises:
+
+.. figure:: datasheet_ramp.png
+   :width: 80%
+
+Model
+-----
+
+The model (``watlift/model``) predicts delay, distortion, bounce rejection and jitter stage by stage, and the ``model`` bench builds it at each corner from block runs through the corner's models and the extracted core:
+
+- Front end. The NAND2 and buf_8 delays come from a run of NAND2, buf_8, the driver and the core with its load, the latch held by 1 H ties.
+- Coupled step. k = Ca Cb / (Ca Cb + Ca Cq + Cm Cb + Cm Cq + Cb Cq) for each side, with Ca and Cb from the MIM sizes in the extracted netlist and the kit's density at the corner, and Cq and Cm from an .ac current-injection run of the held core. The differential step is (k_q + k_qb) VDD less VDD.
+- Latch. The regeneration delay is t0 + tau ln(VDD / (step - trip)), with t0, tau and the trip point fitted to a latch run at five drive amplitudes.
+- Output buffer. The delay of the last stage into the switch gate comes from the latch run.
+
+The same bench runs the whole circuit at the corner and prints the model's error against its extracted-core delay, which is the model_delay row. The table is from the sign-off run above.
+
+.. include:: datasheet_model.rst
+
+Jitter is an estimate from .noise, never from a transient noise run. Each stage's output noise at its switching point (1 MHz to 100 GHz) is divided by its slew there, and the stages are added in quadrature. The buf_8 stage gives most of it (2.49 of 2.57 ps at tt). A stage held at its switching point has more gain than an edge passing through it, so we take the figure as pessimistic. The bench checks that res_high_po makes 4kTR of noise in .noise, with KLU off.
+
+For bounce rejection, a supply edge of amplitude A and ramp time t moves the latch node that it pushes by k A (tau / t)(1 - exp(-t / tau)), where tau is the hold time constant of that node. ``make bounce-sweep`` runs this over amplitudes of 50 mV to 1 V and edges of 0.1 to 2 ns at every corner, and the bounce sweep note gives the grid. At tt with 200 mV and 0.25 ns edges, the model gives 111 and 123 mV on q and qb against 101 and 113 mV in a transistor run. No point up to 1 V toggles the latch, and the model puts the toggle amplitude at 1.1 to 1.9 V. The gate itself moves by less than 0.1 mV in both.
+
+.. figure:: datasheet_bounce.png
+   :width: 70%
+
+Sequencer
+---------
+
+The sequencer (``rtl/sequencer.sv``) is placed and routed by the stock OpenROAD flow for sky130hd on a 45 um x 45 um die. It holds two dfrtp_1, the NAND2 (nand2_2) that is the only cell between ``in`` and ``gated_n``, a tie cell and three clkbuf_1 of the clock tree. Port buffers are off, and the gate and its nets are kept from repair. Every deck simulates the netlist written from the routed database.
+
+==========================================  ==================  =====================
+Check                                       Result              Limit
+==========================================  ==================  =====================
+Setup slack, ss_n40C_1v60 and ff_n40C_1v95  0.153 ns            0 ns or more
+Hold slack, both corners                    0.146 ns            0 ns or more
+Routing DRC, antenna and unrouted nets      0                   0
+Self-checking testbench and reset test      0 failures          0
+==========================================  ==================  =====================
+
+Slack is taken by OpenSTA on the routed database and its SPEF, with 5% early and late derates on cells and nets. The clock is 1 MHz, so setup is set by the 0.3 ns budget of the ``in`` to ``gated_n`` path. The testbench runs 10,000 seeded random cycles (310,720 checks) of ``in``, pg and clock stops against a reference model of its own, on the RTL and on the routed netlist in Icarus with the kit's cell models. The reset test fails on any unknown or floating output while pg is low, with ``in`` and ``clk`` unknown or floating too.
+
+Unmet figures
+-------------
+
+- Device stress in the VDD-domain kit cells. The specification's stress rows miss in the sequencer's kit flops (2.23 V peak at ff_cold, and a steady margin of -0.24 V at ss_cold) and, under the 200 mV bounce, in the kit NAND2 (2.23 V at ff_hot). A clocked feedback node of every kit flop floats past its rail for half a clock period after a change of state. Four attempts are recorded in the design failures note. The stack devices (core, bias, switch P1 and P2's gate pairs) are within both limits at every corner.
+- Load switch stress. P2's drain-source, P3 and P4 of the stacked switch reach 5.65 V at ff_cold, because the specification fixes the middle gates at divider taps. It is outside the IP and is printed, not covered. Adaptive middle-device bias is the fix.
+- Delay stretch rows. 1.05 ns at ss_cold against the 0.6 ns stretch goal. The 1.5 ns row is met.
+
+Each stands in ``signoff/pending`` with its reason, so the sign-off verdict is SIGNOFF OPEN.

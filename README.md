@@ -21,14 +21,14 @@ The drawn core, from `make layout-png` (61.3 um x 82.4 um):
 
 | Block | File | Ports |
 |---|---|---|
-| Top | `cells/watlift.spice` | in pg clk ready vdd vss vdd3 vh gate tap1 tap2 tap3 |
+| Top, with the off-path buf_8 | `cells/watlift.spice` | in pg clk ready vdd vss vdd3 vh gate tap1 tap2 tap3 |
 | Sequencer | `rtl/sequencer.sv`, routed by `flow/sequencer/config.mk` to `build/sequencer.spice` | clk pg in ready gated_n vdd vss |
-| Driver | `cells/watlift_driver.spice` | gated_n drive_on drive_off vdd vss |
+| Driver | `cells/watlift_driver.spice` | drive_off drive_on vdd vss |
 | Core | `cells/watlift_core.spice`, drawn by `layout/watlift_core.tcl` | drive_on drive_off tap2 gate vdd3 vh vss |
 | Bias | `cells/watlift_bias.spice` | vh vss tap1 tap2 tap3 |
 | Load (benches only) | `benches/load_switch.spice` | gate tap1 tap2 tap3 vh_load out |
 
-The sequencer is two sky130_fd_sc_hd flops cleared while pg is low and one NAND2 kit cell, so exactly one gate stands between `in` and the driver. `ready` rises at the second clock edge after pg. It is placed and routed by the stock OpenROAD flow on a 45 um x 45 um die, and the decks simulate the routed netlist, which also holds a tie cell and the three clkbuf_1 of the clock tree. The driver's buf_8 drives the off path's MIM itself and one inverter makes drive_on from it. The core holds per side two cap_mim_m3_1 in series (so none holds more than 2 x VDD), their middle node held at tap2 through Rmid (Rmid x (Ca + Cb) = 50 ns), the latch with its off-state imbalance, a dummy first buffer stage on qb, the two-inverter output buffer, a 0.2 pF MIM that holds the switch gate to VH during a rail ramp, and VDD3 to VH decoupling. The divider is four equal res_high_po segments (1.2 MOhm) shunted by stacked MIMs, compensated for the plate load of each tap. The first-cut sizes cite the gm/ID and inverter tables in `doc/sizing_tables.rst`, which `make tables` writes from ngspice sweeps.
+The sequencer is two sky130_fd_sc_hd flops cleared while pg is low and one NAND2 kit cell, so exactly one gate stands between `in` and the driver. `ready` rises at the second clock edge after pg. It is placed and routed by the stock OpenROAD flow on a 45 um x 45 um die, and the decks simulate the routed netlist, which also holds a tie cell and the three clkbuf_1 of the clock tree. A kit buf_8 at the top level drives the off path's MIM itself, and the driver's one inverter makes drive_on from it. The buffer sits at the top rather than in the driver block so that it is simulated from the kit's extracted layout, like the sequencer's cells. The core holds per side two cap_mim_m3_1 in series (so none holds more than 2 x VDD), their middle node held at tap2 through Rmid (Rmid x (Ca + Cb) = 50 ns), the latch with its off-state imbalance, a dummy first buffer stage on qb, the two-inverter output buffer, a 0.2 pF MIM that holds the switch gate to VH during a rail ramp, and VDD3 to VH decoupling. The divider is four equal res_high_po segments (1.2 MOhm) shunted by stacked MIMs, compensated for the plate load of each tap. The first-cut sizes cite the gm/ID and inverter tables in `doc/sizing_tables.rst`, which `make tables` writes from ngspice sweeps.
 
 Users must place balancing resistors of about 1 MOhm across each device of the stacked switch, as the load model does, so that its inner nodes sit at the tap voltages while it is off.
 
@@ -38,30 +38,33 @@ The core is drawn by one Magic script on the kit's device generators (`make layo
 
 ## Results
 
-All figures come from the sign-off run of 2026-12-20 as CI makes it (`.ci/run` in a fresh clone, which runs `signoff run signoff/watlift_core.toml` and `signoff run signoff/watlift.toml`). Every bench simulates the extracted core (Magic, capacitance only) at all five corners and in both mismatch runs. The driver, bias and load stay schematic, and the kit cells are the kit's own layouts extracted with capacitance. signoff labels each row "on the schematic" for that reason, and lists the three schematic blocks in its notes. No figure comes from a model. Each row is the worst over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless it names one. The last column gives the worst figure of the previous landing, whose core was the schematic with estimated wire loads.
+All figures come from the sign-off run of `.ci/run` in a fresh clone on 2026-12-20, which runs `signoff run signoff/watlift_core.toml` (SIGNOFF PASS) and `signoff run signoff/watlift.toml` (SIGNOFF OPEN, 31 of 38 specification items met, every miss in the pending list, three planted faults caught). Every transistor bench simulates the core from its extracted layout (Magic, capacitance only) at all five corners and in both mismatch runs, and the kit cells of the sequencer, the off-path buf_8 and the bench's inv_1 from the kit's layouts extracted the same way. The driver's inverter, the bias divider and the load switch stay schematic, so signoff labels each row "on the schematic" and lists those three blocks in its notes. The source column says which figures come from the model, the RTL or the routed layout. Each row is the worst over tt, ss_cold, ss_hot, ff_cold and ff_hot unless it names one. The datasheet (`doc/datasheet.rst`) has every row at every corner.
 
-| Row | Limit | tt | Worst, extracted core | Schematic core | Status |
+| Row | Limit | tt | Worst | Source | Status |
 |---|---|---|---|---|---|
-| function_typical, function (bit errors) | 0 | 0 of 50 bits | 0 at every corner | 0 | met |
-| delay_rise | 1.5 ns | 0.547 ns | 0.986 ns (ss_cold) | 0.76 ns | met |
-| delay_fall | 1.5 ns | 0.576 ns | 0.970 ns (ss_cold) | 0.84 ns | met |
-| distortion | 0.5 ns | 0.031 ns | 0.053 ns (ff_cold) | 0.083 ns | met |
-| distortion_mismatch (30 samples, tt) | 0.5 ns | | 0.058 ns | 0.060 ns | met |
-| stress_switching_peak | 2.2 V | 2.04 V | 2.31 V (ff_cold) | 2.31 V | missed in the sequencer's kit flops |
-| stress_switching_steady (margin) | 0 V | -0.10 V | -0.21 V (ff_cold) | -0.21 V | missed in the sequencer's kit flops |
-| stress_ramp_1us_peak, stress_ramp_10us_peak | 2.2 V | 2.04 V | 2.31 V (ff_cold) | 2.31 V | missed in the sequencer's kit flops |
-| stress_ramp_1us_steady, stress_ramp_10us_steady | 0 V | -0.12 V | -0.21 V (ff_cold) | -0.21 V | missed in the sequencer's kit flops |
-| ramp_1us_gate | 0.3 V | 0.041 V | 0.058 V (ss_cold) | 0.119 V | met |
-| ramp_10us_gate | 0.3 V | 0.032 V | 0.051 V (ss_cold) | 0.101 V | met |
-| startup_mismatch (20 samples, tt) | 0.3 V | | 0.042 V | 0.088 V | met |
-| release_low and release_high, both ramps | 4 us | 1.30 us | 1.30 us | 1.30 us | met |
-| bounce_disturbance | 0.3 V | 0.01 mV | 0.02 mV (ss_hot) | 0.02 mV | met, stretch met |
-| slew_disturbance | 0.3 V | 0.3 mV | 0.4 mV (ss_cold) | 1.0 mV | met, stretch met |
-| false_toggles | 0 | 0 | 0 | 0 | met |
-| vh_current (tt only) | 25 uA | 7.58 uA | | 7.5 uA | met |
-| model_delay | 20 % | | | | model not built |
-| logic_bench, flow rows | | | | | sequencer bench and flow not built |
-| delay stretch rows | 0.6 ns | 0.576 ns | 0.986 ns (ss_cold) | 0.84 ns | missed (stretch) |
+| function_typical, function (bit errors) | 0 | 0 | 0 at every corner | extracted core | met |
+| delay_rise | 1.5 ns | 0.574 ns | 1.042 ns (ss_cold) | extracted core | met |
+| delay_fall | 1.5 ns | 0.605 ns | 1.049 ns (ss_cold) | extracted core | met |
+| distortion | 0.5 ns | 0.032 ns | 0.058 ns (ff_cold) | extracted core | met |
+| distortion_mismatch (30 samples, tt) | 0.5 ns | | 0.067 ns | extracted core | met |
+| stress_switching_peak | 2.2 V | 2.11 V | 2.23 V (ff_cold) | extracted core | missed in the sequencer's kit flops |
+| stress_switching_steady (margin) | 0 V | -0.18 V | -0.21 V (ss_cold) | extracted core | missed in the sequencer's kit flops |
+| stress_ramp_1us_peak, stress_ramp_10us_peak | 2.2 V | 2.11 V | 2.24 V (ff_cold) | extracted core | missed in the sequencer's kit flops |
+| stress_ramp_1us_steady, stress_ramp_10us_steady | 0 V | -0.18 V | -0.24 V (ss_cold) | extracted core | missed in the sequencer's kit flops |
+| ramp_1us_gate | 0.3 V | 0.041 V | 0.058 V (ss_cold) | extracted core | met |
+| ramp_10us_gate | 0.3 V | 0.032 V | 0.051 V (ss_cold) | extracted core | met |
+| startup_mismatch (20 samples, tt) | 0.3 V | | 0.043 V | extracted core | met |
+| release_low and release_high, both ramps | 4 us | 1.30 us | 1.30 us | extracted core | met |
+| bounce_disturbance | 0.3 V | 0.01 mV | 0.02 mV (ss_hot) | extracted core | met, stretch met |
+| slew_disturbance | 0.3 V | 0.3 mV | 0.4 mV (ss_cold) | extracted core | met, stretch met |
+| false_toggles | 0 | 0 | 0 | extracted core | met |
+| vh_current (tt only) | 25 uA | 7.58 uA | | extracted core | met |
+| model_delay | 20 % | 2.8 % | 3.9 % (ss_hot) | model against extracted core | met |
+| logic_bench (failures) | 0 | 0 | | RTL and routed netlist | met |
+| flow_setup_slack | 0 ns | 0.153 ns | worst of slow and fast | routed layout | met |
+| flow_hold_slack | 0 ns | 0.146 ns | worst of slow and fast | routed layout | met |
+| flow_violations | 0 | 0 | | routed layout | met |
+| delay stretch rows | 0.6 ns | 0.605 ns | 1.049 ns (ss_cold) | extracted core | missed (stretch) |
 
 Project rows, from the same run:
 
@@ -72,29 +75,36 @@ Project rows, from the same run:
 | stack_ramp_1us_peak, stack_ramp_10us_peak | ramp_*.stress_peak_stack_v | 2.2 V | 1.86 V | 2.04 V (ff_cold) | met |
 | stack_ramp_1us_steady, stack_ramp_10us_steady | ramp_*.steady_margin_stack_v | 0 V | +0.10 V | +0.089 V (ff_hot) | met |
 | stack_disturb_peak | disturb.stress_peak_stack_v | 2.2 V | 1.92 V | 2.11 V (ff_hot) | met |
-| disturb_stress_peak | disturb.stress_peak_v | 2.2 V | 2.12 V | 2.39 V (ff_cold) | missed in kit cells |
-| coupling_q, coupling_qb | .ac ratio, whole circuit | 0.65 to 0.85 | 0.754 and 0.715 | 0.687 (qb, ff_hot) to 0.774 | met |
-| core_coupling_q, core_coupling_qb | .ac ratio, core alone | 0.65 to 0.85 | 0.744 and 0.729 | 0.705 (qb, ff_hot) to 0.765 | met |
+| disturb_stress_peak | disturb.stress_peak_v | 2.2 V | 2.11 V | 2.24 V (ff_cold) | missed in kit cells |
+| coupling_q, coupling_qb | .ac ratio, whole circuit | 0.65 to 0.85 | 0.756 and 0.711 | 0.683 (qb, ff_hot) to 0.776 | met |
+| core_coupling_q, core_coupling_qb | .ac ratio, core alone | 0.65 to 0.85 | 0.744 and 0.729 | 0.704 (qb, ff_hot) to 0.765 | met |
 
-The stack rows cover the core, the bias, switch P1 whole and P2's gate-source, gate-drain and bulk pairs. The core's own configuration gives SIGNOFF PASS: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched, and the planted layout fault (one latch NMOS outside the deep n-well) caught by LVS.
+The stack rows cover the core, the bias, switch P1 whole and P2's gate-source, gate-drain and bulk pairs. The core's own configuration gives SIGNOFF PASS: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched, and the planted layout fault (one latch NMOS outside the deep n-well) caught by LVS. The planted faults of the main configuration are all caught: crossed drive pins (function_typical), the coupling MIMs at half their area (coupling_qb, with the model's k falling from 0.74 to 0.60 on q at tt) and release at the first clock edge (logic_bench).
+
+The model bench, at each corner of the same run (model figures, against the extracted-core delay of its own whole-circuit run):
+
+| Corner | Model rise, fall | Extracted rise, fall | Error | Jitter (estimate) | k on q, qb |
+|---|---|---|---|---|---|
+| tt | 0.566, 0.588 ns | 0.574, 0.605 ns | 2.8 % | 2.6 ps | 0.742, 0.720 |
+| ss_cold | 1.017, 1.027 ns | 1.042, 1.049 ns | 2.4 % | 2.3 ps | 0.713, 0.694 |
+| ss_hot | 0.781, 0.801 ns | 0.801, 0.833 ns | 3.9 % | 4.4 ps | 0.758, 0.740 |
+| ff_cold | 0.405, 0.454 ns | 0.406, 0.463 ns | 1.9 % | 1.5 ps | 0.760, 0.746 |
+| ff_hot | 0.459, 0.476 ns | 0.466, 0.490 ns | 3.0 % | 1.0 ps | 0.709, 0.696 |
+
+The jitter is an estimate from .noise at each stage's switching point, never from a transient noise run. `make bounce-sweep` (outside CI, the Bounce sweep note) puts the latch-node disturbance of a 200 mV, 1 ns VDD bounce at 108 to 134 mV over the corners and the amplitude that would toggle the latch at 1.1 to 1.9 V. A transistor run at tt gives 101 and 113 mV on q and qb, where the model gives 111 and 123 mV.
 
 Figures with no row, from the same run:
 
 | Figure | Limit | tt | Worst |
 |---|---|---|---|
-| q and qb above VDD3 at the end of their drive edge, input rising (coupled_q_rise_v, coupled_qb_rise_v) | none | 0.64 V and 1.21 V | q 0.60 V and qb 1.05 V at ss_cold, 0.66 V and 1.37 V at ff_cold |
-| the same, input falling (coupled_qb_fall_v, coupled_q_fall_v) | none | 0.54 V and 1.03 V | qb 0.54 V and q 0.85 V at ss_cold, 0.56 V and 1.17 V at ff_cold |
+| q and qb above VDD3 at the end of their drive edge, input rising (coupled_q_rise_v, coupled_qb_rise_v) | none | 0.65 V and 1.21 V | q 0.62 V and qb 1.06 V at ss_cold |
 | load_stress_peak_v (P2 drain-source, P3, P4) | none | 5.07 V | 5.65 V (ff_cold) |
-| Largest MIM voltage | 5.0 V (kit) | 3.83 V | 4.25 V (ff_hot) |
-| tap3 kick at a switch edge | 0.2 V (plan) | 0.12 V | 0.17 V (ff_hot) |
 
-The last landing's schematic core, with its estimated wire loads, gave q 0.54 V and qb 1.14 V at ss_cold and 0.60 V and 1.46 V at ff_cold for a rising input, and qb 0.45 V and q 0.91 V at ss_cold and 0.46 V and 1.26 V at ff_cold for a falling one (`signoff sim` of edges with `--schematic`). The drawn wiring lowers k, so the pushed node moves less, and the latch still regenerates at every corner.
+The stress rows miss only in the VDD-domain kit cells. A node inside the kit's dfrtp_1 floats above VDD for half a clock period after the flop changes state at release, and under the +200 mV bounce the kit's NAND2 reaches 2.23 V at ff_hot. The Design failures note (section Sequencer flops over the stress limits) gives the analysis and the attempts, and the Kit flop stress note gives single-flop runs. The load's P2 drain-source, P3 and P4 exceed 2.2 V because the specification fixes the switch's middle gates at divider taps. Adaptive middle-device bias, the 5 x VDD follow-on, is the fix. Every row that is not met stands in `signoff/pending` with its reason.
 
-The stress rows miss only in the VDD-domain kit cells. A node inside the kit's dfrtp_1 floats above VDD for half a clock period after the flop changes state at release, and under the +200 mV bounce the kit's NAND2 reaches 2.24 V at ff_hot. The Design failures notes (section Sequencer flops over the stress limits) give the analysis and the attempts, and the Kit flop stress note gives single-flop runs. The load's P2 drain-source, P3 and P4 exceed 2.2 V because the specification fixes the switch's middle gates at divider taps. Adaptive middle-device bias, the 5 x VDD follow-on, is the fix. Every row that is not met stands in `signoff/pending` with its reason.
+`make crossings` ran the shortest benches at ten corner crossings with the extracted core and the routed sequencer (the Corner crossings note). Every function, delay, distortion, ramp, disturbance, coupling and stack row is met there, and only the kit-cell stress rows miss, worst 2.47 V in disturb at ss with VDD 1.98 V and -40 C.
 
-`make crossings` ran the shortest benches at ten corner crossings with the extracted core (the Corner crossings note). Every function, delay, distortion, ramp, disturbance, coupling and stack row is met there, and only the kit-cell stress rows miss, worst 2.44 V in disturb at ss with VDD 1.98 V and -40 C.
-
-The whole CI run took 3 minutes of wall time on 8 cores.
+The whole CI run took 7.5 minutes of wall time on 8 cores, of which the sequencer's flow takes about 1.5 minutes.
 
 ## Tools
 
@@ -127,6 +137,13 @@ The sequencer has its own targets. `make sequencer` runs the stock OpenROAD flow
 make sequencer
 make flow-check
 make logic
+```
+
+The model runs in CI as the `model` bench. `make bounce-sweep` runs it at every corner outside CI, sweeps VDD bounce amplitude and edge time on it, compares one point with a transistor run and writes `doc/bounce_sweep.rst`. `make datasheet` writes the datasheet's results tables and plots into `doc/` from a finished sign-off run (`SIGNOFF_RUN`, by default `build/signoff/watlift`) and the sweep's data:
+
+```
+make bounce-sweep
+make datasheet
 ```
 
 Two studies run outside CI and write their notes under `doc/`. `make crossings` runs function, edges, ramp_1us, disturb and coupling at the ten corner crossings that the specification's ranges allow beyond the sign-off corners (`doc/crossings.rst`), and exits non-zero while a row misses there. `make flop-study` runs single kit flops at ff_cold and tt (`doc/flop_study.rst`).
