@@ -204,29 +204,28 @@ def matrix_coupling(admittance):
 
 # WAVEFORMS
 
-def slew_at(time, values, low, high, direction, start, stop):
-    """Slope between 40 and 60 % of the swing from low to high, on the first such edge."""
+def edge_crossings(time, values, low, high, fractions, direction, start, stop):
+    """Times at which the first edge crosses two fractions of the swing from low to high."""
     swing = high - low
-    levels = (low + 0.4 * swing, low + 0.6 * swing)
+    levels = tuple(low + fraction * swing for fraction in fractions)
     if direction == "fall":
         levels = levels[::-1]
     first = first_crossing(time, values, levels[0], direction, start, stop)
     second = first_crossing(time, values, levels[1], direction, first, stop) if first is not None else None
     if second is None or second <= first:
         raise MeasureError(f"no {direction} edge between {start / NS:.3g} and {stop / NS:.3g} ns")
+    return first, second, levels
+
+
+def slew_at(time, values, low, high, direction, start, stop):
+    """Slope between 40 and 60 % of the swing from low to high, on the first such edge."""
+    first, second, levels = edge_crossings(time, values, low, high, (0.4, 0.6), direction, start, stop)
     return (levels[1] - levels[0]) / (second - first)
 
 
 def transition_time(time, values, low, high, direction, start, stop):
     """10 to 90 % time of the first edge, as the length of a straight ramp over the swing."""
-    swing = high - low
-    levels = (low + 0.1 * swing, low + 0.9 * swing)
-    if direction == "fall":
-        levels = levels[::-1]
-    first = first_crossing(time, values, levels[0], direction, start, stop)
-    second = first_crossing(time, values, levels[1], direction, first, stop) if first is not None else None
-    if second is None:
-        raise MeasureError(f"no whole {direction} edge between {start / NS:.3g} and {stop / NS:.3g} ns")
+    first, second, _ = edge_crossings(time, values, low, high, (0.1, 0.9), direction, start, stop)
     return (second - first) / 0.8
 
 

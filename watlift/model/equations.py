@@ -8,18 +8,6 @@ BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
 
 
-def _positive(name, value):
-    if value is None or isinstance(value, bool):
-        raise MeasureError(f"{name} is missing")
-    try:
-        value = float(value)
-    except (TypeError, ValueError):
-        raise MeasureError(f"{name} is not a number: {value!r}") from None
-    if not math.isfinite(value) or value <= 0:
-        raise MeasureError(f"{name} must be positive and finite, not {value}")
-    return value
-
-
 def _finite(name, value):
     if value is None or isinstance(value, bool):
         raise MeasureError(f"{name} is missing")
@@ -29,6 +17,13 @@ def _finite(name, value):
         raise MeasureError(f"{name} is not a number: {value!r}") from None
     if not math.isfinite(value):
         raise MeasureError(f"{name} is {value}")
+    return value
+
+
+def _positive(name, value):
+    value = _finite(name, value)
+    if value <= 0:
+        raise MeasureError(f"{name} must be positive, not {value}")
     return value
 
 
