@@ -104,7 +104,7 @@ The stress rows miss only in the VDD-domain kit cells. A node inside the kit's d
 
 `make crossings` ran the shortest benches at ten corner crossings with the extracted core and the routed sequencer (the Corner crossings note). Every function, delay, distortion, ramp, disturbance, coupling and stack row is met there, and only the kit-cell stress rows miss, worst 2.47 V in disturb at ss with VDD 1.98 V and -40 C.
 
-The last CI run took 5.5 minutes of wall time on 8 cores (7.5 minutes in the run before it, with the same figures), of which the sequencer's flow takes about 1.5 minutes.
+The last three CI runs took 5.5 to 7.5 minutes of wall time on 8 cores (6.5 minutes for the last), with the same figures, of which the sequencer's flow takes about 1.5 minutes.
 
 ## Tools
 
