@@ -62,24 +62,6 @@ def model_delays(front, latch):
     return delays
 
 
-def bounce_figures(corner, states, switching, amplitude, edge):
-    """Latch-node and gate disturbance for one bounce, and the toggle amplitude, worst state.
-
-    A falling VDD pushes q down from VH when off, and qb when on. The latch toggles once the
-    pushed node passes the switching point of the half that it drives.
-    """
-    figures = {"latch": 0.0, "gate": 0.0, "toggle": None}
-    for state, driven in (("off", "latch_b"), ("on", "latch")):
-        entry = states[state]["hold"]
-        disturbance = equations.bounce_disturbance(entry["k"], amplitude, edge, entry["tau"])
-        margin = corner.vh - switching[driven]
-        toggle = equations.toggle_amplitude(entry["k"], edge, entry["tau"], margin)
-        figures["latch"] = max(figures["latch"], disturbance)
-        figures["gate"] = max(figures["gate"], disturbance * entry["gate_transfer"])
-        figures["toggle"] = toggle if figures["toggle"] is None else min(figures["toggle"], toggle)
-    return figures
-
-
 def jitter(front, noise):
     """Quadrature sum over the stages of noise over slew, worse input edge."""
     worst = 0.0
@@ -153,7 +135,8 @@ def run_model(corner):
     print_coupling(coupled)
 
     noise, poly_ratio, switching = blocks.stage_noise(corner)
-    bounce = bounce_figures(corner, coupled["states"], switching, -SPEC_BOUNCE, SPEC_BOUNCE_EDGE)
+    holds = {state: entry["hold"] for state, entry in coupled["states"].items()}
+    bounce = equations.worst_bounce(holds, corner.vh, switching, -SPEC_BOUNCE, SPEC_BOUNCE_EDGE)
     print_bounce(coupled, switching, bounce)
     record = {
         "corner": corner.name, "vdd": corner.vdd, "vdd3": corner.vdd3, "vh": corner.vh, "temp": corner.temp,

@@ -8,6 +8,7 @@ import numpy as np
 from ..measure import (
     MeasureError,
     delay_values,
+    disturbance,
     first_crossing,
     propagation_delays,
     read_raw,
@@ -528,11 +529,7 @@ def bounce_run(corner, amplitude, edge):
         if held < corner.vdd / 2:
             raise MeasureError(f"bounce.spice {state} copy starts with the latch not held ({held:.3g} V)")
         for name, wave in (("latch", node), ("gate", raw.node(f"gate_{copy}"))):
-            worst = 0.0
-            for start, stop in windows:
-                inside = (time >= start) & (time <= stop)
-                worst = max(worst, float(np.max(np.abs(wave[inside] - np.interp(start, time, wave)))))
-            result[f"{state}_{name}"] = worst
+            result[f"{state}_{name}"] = disturbance(time, wave, windows).value
     return result
 
 

@@ -145,6 +145,23 @@ def toggle_amplitude(k, edge, tau, margin):
     return margin / bounce_disturbance(k, 1.0, edge, tau)
 
 
+def worst_bounce(holds, vh, switching, amplitude, edge):
+    """Latch-node and gate disturbance of the worse output state, and the lowest toggle amplitude.
+
+    A falling VDD pushes q down from VH when off, and qb when on. The latch toggles once the
+    pushed node passes the switching point of the half that it drives.
+    """
+    worst = {"latch": 0.0, "gate": 0.0, "toggle": None}
+    for state, driven in (("off", "latch_b"), ("on", "latch")):
+        hold = holds[state]
+        disturbance = bounce_disturbance(hold["k"], amplitude, edge, hold["tau"])
+        toggle = toggle_amplitude(hold["k"], edge, hold["tau"], vh - switching[driven])
+        worst["latch"] = max(worst["latch"], disturbance)
+        worst["gate"] = max(worst["gate"], disturbance * hold["gate_transfer"])
+        worst["toggle"] = toggle if worst["toggle"] is None else min(worst["toggle"], toggle)
+    return worst
+
+
 # JITTER
 
 def stage_jitter(noise_rms, slew):

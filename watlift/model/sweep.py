@@ -55,15 +55,8 @@ def sweep(parameters):
     rows = []
     for edge in EDGES:
         for amplitude in AMPLITUDES:
-            worst = {"latch": 0.0, "gate": 0.0, "toggle": None}
-            for state, driven in (("off", "latch_b"), ("on", "latch")):
-                hold = parameters["hold"][state]
-                latch = equations.bounce_disturbance(hold["k"], amplitude, edge, hold["tau"])
-                margin = parameters["vh"] - parameters["switching"][driven]
-                toggle = equations.toggle_amplitude(hold["k"], edge, hold["tau"], margin)
-                worst["latch"] = max(worst["latch"], latch)
-                worst["gate"] = max(worst["gate"], latch * hold["gate_transfer"])
-                worst["toggle"] = toggle if worst["toggle"] is None else min(worst["toggle"], toggle)
+            worst = equations.worst_bounce(parameters["hold"], parameters["vh"], parameters["switching"],
+                                           amplitude, edge)
             rows.append({"amplitude_mv": amplitude * 1e3, "edge_ns": edge * 1e9, "latch_mv": worst["latch"] * 1e3,
                          "gate_mv": worst["gate"] * 1e3, "toggle_mv": worst["toggle"] * 1e3,
                          "toggles": int(amplitude >= worst["toggle"])})
