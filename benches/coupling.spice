@@ -15,8 +15,8 @@ rvhl vh_src vh_load 1
 * with the driver's own output impedance and the core's real load.
 vgoff goff_src 0 {vdd}
 rgoff goff_src gated_off 50
-xboff gated_off 0 0 vdd vdd off_off_drv sky130_fd_sc_hd__buf_8
-xdoff off_off_drv on_off_drv vdd 0 watlift_driver
+xboff gated_off 0 0 vbuf_off vbuf_off off_off_drv sky130_fd_sc_hd__buf_8
+xdoff off_off_drv on_off_drv vdd 0 vbuf_off watlift_driver
 vaoff_on on_off on_off_drv dc 0 ac 1
 vaoff_off off_off off_off_drv dc 0 ac 1
 xcoff on_off off_off tap2 gate_off vdd3 vh 0 watlift_core

@@ -20,8 +20,8 @@ rvdd_f vdd_src vdd_f 1
 vin_f in_src_f 0 0
 rin_f in_src_f in_f 50
 xnand_f in_f vdd_f 0 0 vdd_f vdd_f gated_f sky130_fd_sc_hd__nand2_2
-xbuf_f gated_f 0 0 vdd_f vdd_f off_f sky130_fd_sc_hd__buf_8
-xdrv_f off_f on_f vdd_f 0 watlift_driver
+xbuf_f gated_f 0 0 vbuf_f vbuf_f off_f sky130_fd_sc_hd__buf_8
+xdrv_f off_f on_f vdd_f 0 vbuf_f watlift_driver
 xcore_f on_f off_f tap2_f gate_f vdd3 vh 0 q_f qb_f mid_on_f mid_off_f qn_f watlift_core_probe
 xbias_f vh 0 tap1_f tap2_f tap3_f watlift_bias
 xstack_f vdd3 vh 0 gate_f n1_f n2_f n3_f out_f g2_f g3_f g4_f watlift_stack
@@ -34,8 +34,8 @@ rvdd_n vdd_src vdd_n 1
 vin_n in_src_n 0 {vdd}
 rin_n in_src_n in_n 50
 xnand_n in_n vdd_n 0 0 vdd_n vdd_n gated_n sky130_fd_sc_hd__nand2_2
-xbuf_n gated_n 0 0 vdd_n vdd_n off_n sky130_fd_sc_hd__buf_8
-xdrv_n off_n on_n vdd_n 0 watlift_driver
+xbuf_n gated_n 0 0 vbuf_n vbuf_n off_n sky130_fd_sc_hd__buf_8
+xdrv_n off_n on_n vdd_n 0 vbuf_n watlift_driver
 xcore_n on_n off_n tap2_n gate_n vdd3 vh 0 q_n qb_n mid_on_n mid_off_n qn_n watlift_core_probe
 xbias_n vh 0 tap1_n tap2_n tap3_n watlift_bias
 xstack_n vdd3 vh 0 gate_n n1_n n2_n n3_n out_n g2_n g3_n g4_n watlift_stack

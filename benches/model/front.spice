@@ -21,8 +21,8 @@ rready ready_src ready 50
 
 * SIGNAL PATH
 xnand in ready 0 0 vdd vdd gated_n sky130_fd_sc_hd__nand2_2
-xbuf gated_n 0 0 vdd vdd drive_off sky130_fd_sc_hd__buf_8
-xdrv drive_off drive_on vdd 0 watlift_driver
+xbuf gated_n 0 0 vdd_buffer vdd_buffer drive_off sky130_fd_sc_hd__buf_8
+xdrv drive_off drive_on vdd 0 vdd_buffer watlift_driver
 xcore drive_on drive_off tap2 gate vdd3 vh 0 q qb mid_on mid_off qn watlift_core_probe
 xbias vh 0 tap1 tap2 tap3 watlift_bias
 xstack vdd3 vh 0 gate n1 n2 n3 out g2 g3 g4 watlift_stack

@@ -17,14 +17,14 @@ xbias vh 0 tap1 tap2 tap3 watlift_bias
 * Input A swept, B held high, loaded by the driver and the core.
 vnand nand_in 0 dc @DC_NAND@ ac 1 @PWL_NAND@
 xnand nand_in vdd 0 0 vdd vdd gated_nand sky130_fd_sc_hd__nand2_2
-xbuf_nand gated_nand 0 0 vdd vdd off_nand sky130_fd_sc_hd__buf_8
-xdrv_nand off_nand on_nand vdd 0 watlift_driver
+xbuf_nand gated_nand 0 0 vbuf_nand vbuf_nand off_nand sky130_fd_sc_hd__buf_8
+xdrv_nand off_nand on_nand vdd 0 vbuf_nand watlift_driver
 xcore_nand on_nand off_nand tap2 gate_nand vdd3 vh 0 q_nand qb_nand mid_on_nand mid_off_nand qn_nand watlift_core_probe
 
 * BUFFER
 vbuffer gated_buffer 0 dc @DC_BUFFER@ ac 1 @PWL_BUFFER@
-xbuf_buffer gated_buffer 0 0 vdd vdd off_buffer sky130_fd_sc_hd__buf_8
-xdrv_buffer off_buffer on_buffer vdd 0 watlift_driver
+xbuf_buffer gated_buffer 0 0 vbuf_buffer vbuf_buffer off_buffer sky130_fd_sc_hd__buf_8
+xdrv_buffer off_buffer on_buffer vdd 0 vbuf_buffer watlift_driver
 xcore_buffer on_buffer off_buffer tap2 gate_buffer vdd3 vh 0 q_buffer qb_buffer mid_on_buffer mid_off_buffer qn_buffer watlift_core_probe
 
 * LATCH, OUTPUT STAGES
