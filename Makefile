@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 export TMPDIR := /tmp
 
-.PHONY: all sequencer tables layout layout-png crossings flop-study bounce-sweep logic flow-check datasheet test check main clean
+.PHONY: all sequencer tables layout layout-png crossings cload-sweep flop-study bounce-sweep logic flow-check datasheet test check main clean
 
 all: sequencer tables layout
 
@@ -65,6 +65,12 @@ crossings: sequencer layout
 	cat build/crossings.log; \
 	$(PYTHON) -m watlift.crossing_note benches/crossings.toml build/crossings build/crossings.log doc/crossings.rst \
 		--command "$(CROSSINGS_SIM)" --status $$status && exit $$status
+
+# The stack bench with a capacitor on out, from 0 to 1 nF at tt, ss_cold and ff_cold. Writes
+# doc/cload_sweep.rst, doc/datasheet_cload.png and build/cload_sweep/cload_sweep.csv, failed runs
+# included, and then fails if a run failed or a device is over the peak limit.
+cload-sweep:
+	$(PYTHON) -m watlift.cload_sweep
 
 flop-study:
 	$(PYTHON) -m watlift.flops

@@ -24,8 +24,10 @@ from .measure import (
     pair_voltage,
     print_figure,
     propagation_delays,
+    settle_time,
     settled_windows,
     read_raw,
+    window,
     transition_spans,
     value_at,
     values_at_crossings,
@@ -398,12 +400,12 @@ def vh_current(raw, corner):
 STACK_EDGES = (("fast", 2), ("burst", 8), ("toggle", 8), ("slow", 2))
 
 
-def stack_edges(time, gate, corner, start):
-    """Mid-swing instants of the gate edges after start, by group, and the span of each edge
-    from leaving one rail to reaching the other."""
+def stack_edges(time, gate, corner, start, layout=STACK_EDGES):
+    """Mid-swing instants of the gate edges after start, by group of the layout, and the span
+    of each edge from leaving one rail to reaching the other."""
     sequence = edge_sequence(time, gate, corner.gate_level, start=start)
     directions = [direction for _, direction in sequence]
-    count = sum(size for _, size in STACK_EDGES)
+    count = sum(size for _, size in layout)
     if directions != ["fall", "rise"] * (count // 2):
         raise MeasureError(f"gate edges after the ramp are {' '.join(directions) or 'none'}, "
                            f"expected {count // 2} turn-ons (fall) each followed by a turn-off")
@@ -416,10 +418,28 @@ def stack_edges(time, gate, corner, start):
                            f"around its mid-swing crossings")
 
     groups, index = {}, 0
-    for name, size in STACK_EDGES:
+    for name, size in layout:
         groups[name] = [instant for instant, _ in sequence[index:index + size]]
         index += size
     return groups, spans
+
+
+def block_pairs(raw, corner, switch, start, steady_windows):
+    """Peak from start and settled figures of the switch and of the stack bias, with a line for
+    every pair. Returns the switch's peaks."""
+    table, results = [], []
+    for devices, names in ((switch, ("switch_stress_peak_v", "switch_steady_margin_v")),
+                           (flatten(corner.folder, "xstack"),
+                            ("stack_bias_peak_v", "stack_bias_steady_margin_v"))):
+        peaks = mos_stress(raw, devices, windows=[(start, raw.time[-1])])
+        steadies = mos_stress(raw, devices, windows=steady_windows)
+        held_figures(*names, peaks, steadies, corner.vdd)
+        table += zip(peaks, steadies)
+        results.append(peaks)
+    for peak, steady in table:
+        print(f"pair {peak.device} {peak.pair}: peak {peak.value:.3f} V at {peak.time / NS:.3f} ns, "
+              f"steady {steady.value:.3f} V at {steady.time / NS:.3f} ns")
+    return results[0]
 
 
 def stack(raw, corner):
@@ -433,17 +453,7 @@ def stack(raw, corner):
     # Every pair of the switch and the stack bias
     switch = switch_devices(corner.folder, "xload")
     steady_windows = settled_windows(spans, start + RAIL_SETTLE, time[-1], SETTLE, 5 * NS)
-    table = []
-    for devices, names in ((switch, ("switch_stress_peak_v", "switch_steady_margin_v")),
-                           (flatten(corner.folder, "xstack"),
-                            ("stack_bias_peak_v", "stack_bias_steady_margin_v"))):
-        peaks = mos_stress(raw, devices, windows=[(start, time[-1])])
-        steadies = mos_stress(raw, devices, windows=steady_windows)
-        held_figures(*names, peaks, steadies, corner.vdd)
-        table += zip(peaks, steadies)
-    for peak, steady in table:
-        print(f"pair {peak.device} {peak.pair}: peak {peak.value:.3f} V at {peak.time / NS:.3f} ns, "
-              f"steady {steady.value:.3f} V at {steady.time / NS:.3f} ns")
+    block_pairs(raw, corner, switch, start, steady_windows)
 
     # The switch over the fast edges alone, which are the only edges the IP's gate makes
     slow_start = spans[-2][0]
@@ -498,6 +508,65 @@ def stack(raw, corner):
     switch_drop(raw, corner, "", off - 150 * NS, off - SETTLE, off - 150 * NS - (on + SETTLE))
 
 
+# The capacitive-load bench's gate pulses in the order driven: a long one, one of 20 ns that
+# ends while out is still rising, one of 200 ns, and a second long one.
+CLOAD_EDGES = (("first", 2), ("short", 2), ("medium", 2), ("second", 2))
+
+
+def resting_windows(raw, corner, spans, start):
+    """Settled windows of the switch: from 50 ns after each gate edge and from out's arrival
+    within 0.1 x VDD of its rail (vh_load when on, 0 when off), to the next gate edge."""
+    time, out = raw.time, raw.node("out")
+    windows = []
+    for first, last in settled_windows(spans, start, time[-1], SETTLE, 5 * NS):
+        switch_on = value_at(time, raw.node("gate"), first) < corner.gate_level
+        rail = raw.node("vh_load") if switch_on else 0.0
+        arrival = settle_time(time, out, rail, 0.1 * corner.vdd, first, last)
+        if arrival is not None and arrival < last:
+            windows.append((arrival, last))
+    if not windows:
+        raise MeasureError("out never comes within 0.1 x VDD of its rail between gate edges")
+    return windows
+
+
+def out_edge_times(raw, windows, direction):
+    """10 to 90 % time of out as a share of vh_load, one rail-to-rail edge in each window."""
+    times = []
+    for start, stop in windows:
+        window_time, out = window(raw.time, raw.node("out"), start, stop)
+        _, rail = window(raw.time, raw.node("vh_load"), start, stop)
+        share = out / rail
+        spans = transition_spans(window_time, share, 0.1, 0.9)
+        swings = ["rise" if value_at(window_time, share, last) > value_at(window_time, share, first)
+                  else "fall" for first, last in spans]
+        if swings != [direction]:
+            raise MeasureError(f"out swings between 10 and 90 % of vh_load from {start / NS:.3f} ns "
+                               f"to {stop / NS:.3f} ns as [{' '.join(swings)}], expected one {direction}")
+        first, last = spans[0]
+        times.append(last - first)
+    return times
+
+
+def stack_cload(raw, corner):
+    time = raw.time
+    start = rail_end(raw, corner, "")
+    groups, spans = stack_edges(time, raw.node("gate"), corner, start, CLOAD_EDGES)
+
+    # Every pair, settled only once out has reached its rail
+    switch = switch_devices(corner.folder, "xload")
+    resting = resting_windows(raw, corner, spans, start + RAIL_SETTLE)
+    peaks = block_pairs(raw, corner, switch, start, resting)
+    for name, worst in worst_by(peaks, lambda device: device).items():
+        print_figure(f"{name.rsplit('.', 1)[-1][1:]}_peak_v", worst.value)
+
+    # Out at the long pulses, each edge up to the gate's next one
+    first, second = groups["first"], groups["second"]
+    rises = [(first[0], first[1]), (second[0], second[1])]
+    falls = [(first[1], groups["short"][0]), (second[1], time[-1])]
+    print_figure("out_rise_ns", worst_max(out_edge_times(raw, rises, "rise")))
+    print_figure("out_fall_ns", worst_max(out_edge_times(raw, falls, "fall")))
+
+
 def function(raw, corner):
     time = raw.time
     samples = np.arange(1.6 * US, 4.09 * US, 50 * NS) + 40 * NS
@@ -516,6 +585,7 @@ BENCHES = {
     "vh_current": vh_current,
     "function": function,
     "stack": stack,
+    "stack_cload": stack_cload,
 }
 
 
