@@ -5,8 +5,9 @@ The plan was reviewed against the specification by working concrete cases throug
 table keeps each fault that was found, its fix, and the bench or test that now shows it. R1 to
 R8 come from the first review of the plan, S1 and S2 from a second one, L1 to L3 from a
 review of the landed whole circuit, read from its netlists, its sign-off run and its waveforms,
-L4 and L5 from a review of the landed model and logic, and B1 to B8 from the review of the
-stack bias, the 5 x VDD mode and the drawing of every block.
+L4 and L5 from a review of the landed model and logic, B1 to B8 from the review of the
+stack bias, the 5 x VDD mode and the drawing of every block, and C1 from a run of the landed
+stack bias with a capacitor on out.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +193,17 @@ stack bias, the 5 x VDD mode and the drawing of every block.
      - minor
      - Tap drift is printed at every corner and the drop row holds at every corner.
      - switch_drop (ramp_1us) and the tap drift rows at every corner.
+   * - C1
+     - A capacitor from out to VSS beside the 5 mA load: at turn-on the middle gates reach VDD3
+       within about a nanosecond and P4 holds VH less out until the load has charged (3.07 V with
+       3 pF at tt, 5.77 V with 100 pF at tt, 5.90 V at ff_cold). At turn-off P2 to P4 follow out
+       down and P1 takes up to 2.55 V.
+     - serious
+     - Not fixed. Gate laws that share VH less out among the four devices (each middle gate on
+       the lower of its drain and VDD3) were built and hold every pair within 1.9 V at a 100 pF
+       turn-off, but the state reaches the lower devices 0.15 to 0.6 ns after P1 conducts and the
+       turn-on still peaks at 2.35 to 2.8 V. The attempts and the analysis are in the design
+       failures note. The switch is specified with no capacitance on out beyond its own.
+     - switch_cload_peak, switch_cload_steady, stack_bias_cload_peak and stack_bias_cload_steady
+       (the stack_cload bench, 100 pF, every corner), pending, and ``make cload-sweep`` (0 to
+       1 nF at tt, ss_cold and ff_cold).

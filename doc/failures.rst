@@ -384,3 +384,98 @@ Stack bias of the switch's middle gates
   devices finish first. The IP's own gate never moves slowly, so this is stated as a
   condition of use and no row covers it. The steady margins are thin (7 to 30 mV), and the
   corner crossings are in their own note.
+
+Driver's on inverter over 2.2 V under the VDD bounce
+----------------------------------------------------
+
+- Seen: the disturb bench of the sign-off run before this change put the driver's on inverter
+  at 2.225 V drain-source (xonn) at ff_cold and ff_hot, and 2.218 V on its gate pairs, with an
+  input edge inside a +200 mV bounce. These are IP devices, not kit cells.
+- Cause: during the bounce VDD alone is 2.18 V. With the input falling, drive_on sits at the
+  bounced VDD and the gate-drain charge of the inverter kicks it 50 mV higher as buf_8 raises
+  drive_off. With the input rising, buf_8's own output kicks drive_off 45 mV above VDD for
+  about 30 ps before it falls, and that node is the inverter's gate.
+- Attempts (disturb at ff_cold and ff_hot and edges at ss_cold, sim, extracted core), about 35
+  variants in all:
+
+  1. An RC-filtered supply for the inverter alone (1.1 kOhm of res_high_po and 3.8 pF of MOS
+     capacitance): drain-source 2.055 V, but the gate pairs stay at 2.218 V because drive_off
+     still overshoots. Delay unchanged (1.114/1.182 ns).
+  2. The filtered supply and a 1 to 6 kOhm resistor in series with the inverter's gates, with
+     inverter widths from 4.5 to 18 um: 2.187 to 2.205 V. The filter delays drive_on against
+     drive_off and the latch turns that skew into three to four times as much delay. 4 kOhm
+     with 6 um devices gave 2.189 V and 2.193 V at a delay of 1.365/1.339 ns at ss_cold.
+  3. A capacitor on the filtered gate node or on drive_off: down to the 2.18 V floor, but the
+     fall delay at ss_cold reached 1.57 to 2.26 ns.
+  4. Diode-connected or gated devices across the gate resistor: no gain at ss_cold, and
+     feed-through at the fast corners.
+  5. A larger kit buffer (buf_12, buf_16) in place of buf_8: the inverter still at 2.195 V,
+     and buf_16's output kicks harder (2.249 V).
+  6. buf_8 on its own RC-filtered copy of VDD as well, and no gate resistor: drive_off never
+     exceeds about 2.0 V, so the inverter needs no gate filter.
+
+- Fix: attempt 6. The driver block holds both filters and gives buf_8 its supply through a new
+  pin, vdd_buffer. The sim runs give 2.055 V (ff_cold) and 2.056 V (ff_hot) for the driver's
+  worst pair, and a delay of 1.114/1.222 ns at ss_cold (1.101/1.181 ns before).
+- Still open: buf_8's input pair stays at 2.238 V gate-source at ff_cold, because its input is
+  the sequencer NAND2's output, which overshoots the bounced VDD by itself (the NAND2 is at
+  2.234 to 2.249 V). Both are kit cells, and the disturb_stress_peak row keeps its out-of-reach
+  record with them named.
+
+Stacked switch with a capacitive load on out
+--------------------------------------------
+
+- Seen: the stack bench with 100 pF on out beside the 5 mA load (``signoff sim
+  signoff/watlift.toml stack_cload``, schematic stack bias, divider and switch) puts 5.31 to
+  5.90 V on P4's drain-source at turn-on (5.90 V at ff_cold, 5.77 V at tt), and P1 takes up to
+  2.55 V at turn-off. ``make cload-sweep`` shows every corner over 2.2 V from 1 pF on.
+- Cause: at turn-on every middle gate reaches VDD3 within about a nanosecond, because each gate
+  is passed VDD3 as its source rises. The upper devices then sit in triode, P4 has the least
+  gate drive because its source is lowest, and it holds VH less out until the load has charged.
+  At turn-off the gate lift leaves g2 a threshold below n1 while the inner nodes are still close
+  together, so P2 to P4 stay slightly on and follow out down while P1 holds VH less n1.
+- Gate law needed: while out moves, the four devices must share VH less out. Two laws do that.
+  Either every device keeps its gate at its source less VDD, or each middle gate follows its
+  own drain (a diode) until the drain has passed VDD3 and is then pinned at VDD3 (the gate at
+  the lower of its drain and VDD3). In the second law each middle device carries the stack
+  current with its drain-source equal to its own source-gate voltage, which P1's saturation
+  current bounds near VDD, and the law reduces to the present one at rest. Both laws need the
+  switch state inside each device's own floating domain, and that domain moves with the switch
+  nodes.
+- Attempts (scratch ngspice runs of the stack bench with 0 and 100 pF at tt, the stack bias
+  swapped, about 100 runs in all; "on" and "off" give the worst drain-source of the four
+  devices after the long pulse's edges, with 100 pF unless marked):
+
+  1. A cross-coupled latch in each middle domain, its rails the device's own source and the
+     lower of its drain and VDD3, set and reset by MIM kicks from a buffered copy of the switch
+     gate: it woke up on after the rail ramp (P1 held 5.35 V at off rest), and once biased off
+     by MIMs to the rails the kicks could not flip it (4.5 V on P4 at turn-on), because the
+     domain's top rail rises with n1 as P1 turns on.
+  2. The same latch between the nodes of a separate divider from VH to out, which do not move
+     at turn-on: every domain flipped and out charged in 20 ns, but the divider's nodes were
+     pumped above VH by the gate charge, and the lowest latch woke up on (4.3 V).
+  3. A static set path instead of a latch (an inverter of the state one domain up, passed into
+     the domain through a PMOS gated by the floor above), an NMOS holding the state node low
+     while the gate is high, a floor of two NMOS devices and reset PMOS pairs: off 1.6 to
+     1.97 V and on 2.3 to 2.65 V, but with 0 pF the resets were too slow and P2 took 3.8 V at
+     turn-off.
+  4. Attempt 3 with parallel MIM kicks from the buffered switch gate onto g2 and g3 (and g2 onto
+     g4), the equalising MIMs retuned to 10.1, 7.4, 9.8 and 12.2 pF so that the kicks keep the
+     ramp division equal, and weak leakers on the state nodes for a determinate power-up: with
+     0 pF every fast edge within 1.47 to 1.98 V; with 100 pF off 1.73 to 1.89 V, but on 2.57 to
+     2.78 V (P4), because the state reaches domains 3 and 4 through a ripple of about 0.2 ns
+     each while P1 lifts n1 at about 5 V/ns.
+  5. Attempt 4 with state-node kicks in parallel from the first inverter: on 2.35 to 2.42 V,
+     but with 0 pF the resets failed again (P1 and P3 took 3.1 to 3.2 V at turn-off), and at
+     the first turn-on the lowest domain did not set (6.1 V).
+  6. Attempt 4 with an lvt input stage, so that the stack bias switches with P1 rather than
+     after it: no change (on 2.57 to 2.79 V).
+
+- Analysis: the shared laws work once every middle domain holds its state (attempt 4 keeps
+  every pair within 1.9 V at a 100 pF turn-off), so the limit is the turn-on race. With out
+  held by the load, n1 rises at about 5 V/ns as soon as P1 conducts, and the equalising MIMs
+  give the rise to the devices that are still off in proportion to their inverse capacitance.
+  A device that starts at VDD (1.98 V at the fast corners) has 0.2 V of headroom, which is
+  about 0.1 ns of that rise. The only input of the stack bias is the switch gate, whose edge
+  is also P1's, and every way of carrying it into the lower domains found here (a buffered kick,
+  a ripple through the domains, a current-mode set) takes 0.15 to 0.6 ns.
