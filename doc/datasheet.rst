@@ -83,7 +83,7 @@ Operation
 
 While pg is low the sequencer's flops are cleared, ready is low and the input cannot reach the capacitor drivers. The rails ramp together from zero, the drain junctions hold the latch nodes near VDD3 until its PMOS devices turn on, and the latch's size imbalance then resolves it off, with gate at VH. The second rising clock edge after pg releases the input, so a high input arrives as one ordinary set edge. When pg falls, ready falls at once and the switch turns off. Without a clock the input is never released.
 
-A rising input raises drive_on and lowers drive_off. Each edge steps the two latch nodes by k x VDD in opposite directions, with k between 0.65 and 0.85 over corners in the extracted core, and the latch regenerates and drives gate to VDD3 through the buffer. A falling input does the opposite.
+A rising input raises drive_on and lowers drive_off. Each edge steps the two latch nodes by k x VDD in opposite directions, with k between 0.65 and 0.85 over corners in the extracted core, and the latch regenerates and drives gate to VDD3 through the buffer. A falling input does the opposite. The off-path buf_8 and the on inverter run from RC-filtered copies of VDD inside the driver block (1.1 kOhm and 3.8 pF each), so that a 200 mV VDD bounce does not carry their outputs past 2.2 V.
 
 The stack bias follows the switch's own nodes. Turning on, g2 is pulled to VDD3 as soon as the switch gate falls, and g3 and g4 are passed VDD3 from the gate above as their sources rise, while the equalising MIMs carry the inner nodes up together with n1. Turning off, g2 is lifted towards n1 by the switch gate itself, the lift runs down to g3 and g4, every device of the switch stops within about 0.3 ns, and the MIMs divide the fall of out so that the inner nodes land at the taps. The plot shows the stack's own bench at tt (stack bias, divider, switch and 5 mA load, schematic), from the sign-off run below:
 
@@ -96,6 +96,7 @@ Application requirements
 - The stacked switch is four pfet_01v8 of 400 um (l 0.15 um), each body tied to its source, with g2 to g4, n1 to n3 and out wired to the pins of the same name. The results below were simulated with this switch and a 5 mA load.
 - Equalising MIMs across the four devices, 8.5 pF across P1 and 7 pF across P4, 6 pF across P2 and P3. They make the inner nodes move together at an edge and divide the fall of out at turn-off. Without them the lower devices take VDD plus a threshold at turn-on.
 - Balancing resistors of about 1 MOhm across each device, so that the inner nodes stay at the tap voltages while the switch is off.
+- The switch is specified with no capacitance on ``out`` beyond its own devices' and the 5 mA load's. With a capacitor beside the load, the middle gates reach VDD3 before ``out`` has charged and P4 holds VH less ``out``: ``make cload-sweep`` (stack bias, divider and switch, schematic) puts 2.45 to 2.58 V on P4 with 1 pF, 4.1 to 4.3 V with 10 pF and 5.7 to 5.9 V with 100 pF at tt, ss_cold and ff_cold. A capacitive load is outside the range this IP is specified for.
 - The switch gate must only be driven by the IP. The stack bias passes VDD3 to each middle gate once its source has risen, so a turn-on slower than about 100 ns overstresses P4 (3.3 to 3.9 V with a 200 ns edge in the block run).
 - VDD3 must come through no more than 10 Ohm, with on-chip decoupling between VDD3 and VH as drawn in the core (1.8 pF of MIM over 4.8 pF of MOS capacitance). The benches feed VDD3 through 10 Ohm, and VDD and VH through 1 Ohm.
 - VDD, VDD3 and VH must ramp together at power-up, with pg low until they have settled.
@@ -176,5 +177,12 @@ Unmet figures
 - Device stress in the VDD-domain kit cells. The specification's stress rows miss in the sequencer's kit flops (2.31 V peak at ff_cold, and a steady margin of -0.24 V at ss_cold) and, under the 200 mV bounce, in the kit flops and NAND2 (2.39 V at ff_cold). A clocked feedback node of every kit flop floats past its rail for half a clock period after a change of state. Four attempts are recorded in the design failures note, and the rows are marked out of reach. The stack devices (core, bias, stack bias, switch P1 and P2's gate pairs) and every pair of the switch are within both limits at every corner.
 - Corner crossings. At ss with VDD 1.98 V and -40 C, P4 takes 2.23 V at turn-on, and at ff and 125 C with the passives high P1's steady margin is -0.032 V after a 20 ns pulse (the corner crossings note).
 - Delay stretch rows. 1.17 ns at ss_cold against the 0.6 ns stretch goal, with the larger switch gate. The 1.5 ns row is met.
+
+- Capacitive load on out. With 100 pF beside the 5 mA load the stack bench puts up to 5.90 V on P4 (ff_cold) at turn-on and leaves P4's gate-drain at 4.4 V after a short pulse, so the four capacitive-load rows miss at every corner. Six gate laws that share VH less ``out`` among the devices are recorded in the design failures note. The best of them holds every pair within 1.9 V at a 100 pF turn-off and reaches 2.35 to 2.8 V at turn-on at tt, in scratch runs of the block. The sweep below is from the shipped stack bias.
+
+.. figure:: datasheet_cload.png
+   :width: 70%
+
+   Largest switch-device voltage against the capacitance on out, stack bench at tt, ss_cold and ff_cold (``make cload-sweep``, schematic). The Capacitive load sweep note gives every device at every point.
 
 Each stands in ``signoff/pending`` with its reason, so the sign-off verdict is SIGNOFF OPEN.

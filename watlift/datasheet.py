@@ -29,6 +29,7 @@ SOURCES = {
     "vh_current": "extracted core",
     "coupling": "extracted core",
     "stack": "schematic block",
+    "stack_cload": "schematic block",
     "model": "model",
     "logic": "RTL and routed netlist",
     "flow": "routed layout",

@@ -1,6 +1,6 @@
 # Watlift
 
-Watlift is a high-side level shifter for SKY130 (sky130A). It takes a 1.8 V logic input to the gate of the top device of a stacked PMOS output switch, which swings between VDD3 (3 x VDD) and VH (4 x VDD), and it uses 1.8 V devices only. Each input edge crosses the 3 x VDD gap through two MIM capacitors in series into a cross-coupled latch that sits in a deep n-well at VH. The latch holds its state statically and wakes up off, with the switch gate at VH. A stack bias drives the switch's three middle gates from the switch state and the switch's own nodes, so that every device of the switch stays within its rating too. A small sequencer keeps the input gated until power-good has been synchronised to a 1 MHz clock.
+Watlift is a high-side level shifter for SKY130 (sky130A). It takes a 1.8 V logic input to the gate of the top device of a stacked PMOS output switch, which swings between VDD3 (3 x VDD) and VH (4 x VDD), and it uses 1.8 V devices only. Each input edge crosses the 3 x VDD gap through two MIM capacitors in series into a cross-coupled latch that sits in a deep n-well at VH. The latch holds its state statically and wakes up off, with the switch gate at VH. A stack bias drives the switch's three middle gates from the switch state and the switch's own nodes, so that every device of the switch stays within its rating too while the load on `out` is resistive. A small sequencer keeps the input gated until power-good has been synchronised to a 1 MHz clock.
 
 ```
   VDD domain                                 :  VDD3 to VH domain, deep n-well at VH
@@ -25,13 +25,13 @@ The drawn core, from `make layout-png` (61.3 um x 82.4 um):
 |---|---|---|
 | Top, with the off-path buf_8 | `cells/watlift.spice` | in pg clk ready vdd vss vdd3 vh gate tap1 tap2 tap3 g2 g3 g4 n1 n2 n3 out |
 | Sequencer | `rtl/sequencer.sv`, routed by `flow/sequencer/config.mk` to `build/sequencer.spice` | clk pg in ready gated_n vdd vss |
-| Driver | `cells/watlift_driver.spice` | drive_off drive_on vdd vss |
+| Driver | `cells/watlift_driver.spice` | drive_off drive_on vdd vss vdd_buffer |
 | Core | `cells/watlift_core.spice`, drawn by `layout/watlift_core.tcl` | drive_on drive_off tap2 gate vdd3 vh vss |
 | Bias | `cells/watlift_bias.spice` | vh vss tap1 tap2 tap3 |
 | Stack bias | `cells/watlift_stack.spice` | vdd3 vh vss gate n1 n2 n3 out g2 g3 g4 |
 | Load (benches only) | `benches/load_switch.spice` | gate g2 g3 g4 vh_load out n1 n2 n3 |
 
-The sequencer is two sky130_fd_sc_hd flops cleared while pg is low and one NAND2 kit cell, so exactly one gate stands between `in` and the driver. `ready` rises at the second clock edge after pg. It is placed and routed by the stock OpenROAD flow on a 45 um x 45 um die, and the decks simulate the routed netlist, which also holds a tie cell and the three clkbuf_1 of the clock tree. A kit buf_8 at the top level drives the off path's MIM itself, and the driver's one inverter makes drive_on from it. The buffer sits at the top rather than in the driver block so that it is simulated from the kit's extracted layout, like the sequencer's cells. The core holds per side two cap_mim_m3_1 in series (so none holds more than 2 x VDD), their middle node held at tap2 through Rmid (Rmid x (Ca + Cb) = 50 ns), the latch with its off-state imbalance, a dummy first buffer stage on qb, the two-inverter output buffer, a 0.2 pF MIM that holds the switch gate to VH during a rail ramp, and VDD3 to VH decoupling. The divider is four equal res_high_po segments (1.2 MOhm) shunted by stacked MIMs, compensated for the plate load of each tap. The first-cut sizes cite the gm/ID and inverter tables in `doc/sizing_tables.rst`, which `make tables` writes from ngspice sweeps.
+The sequencer is two sky130_fd_sc_hd flops cleared while pg is low and one NAND2 kit cell, so exactly one gate stands between `in` and the driver. `ready` rises at the second clock edge after pg. It is placed and routed by the stock OpenROAD flow on a 45 um x 45 um die, and the decks simulate the routed netlist, which also holds a tie cell and the three clkbuf_1 of the clock tree. A kit buf_8 at the top level drives the off path's MIM itself, and the driver's one inverter makes drive_on from it. Both run from RC-filtered copies of VDD (1.1 kOhm and 3.8 pF each, inside the driver block, which gives buf_8 its supply on vdd_buffer), because under the 200 mV VDD bounce a drive node that follows VDD to 2.18 V is kicked past 2.2 V by the next edge. The buffer sits at the top rather than in the driver block so that it is simulated from the kit's extracted layout, like the sequencer's cells. The core holds per side two cap_mim_m3_1 in series (so none holds more than 2 x VDD), their middle node held at tap2 through Rmid (Rmid x (Ca + Cb) = 50 ns), the latch with its off-state imbalance, a dummy first buffer stage on qb, the two-inverter output buffer, a 0.2 pF MIM that holds the switch gate to VH during a rail ramp, and VDD3 to VH decoupling. The divider is four equal res_high_po segments (1.2 MOhm) shunted by stacked MIMs, compensated for the plate load of each tap. The first-cut sizes cite the gm/ID and inverter tables in `doc/sizing_tables.rst`, which `make tables` writes from ngspice sweeps.
 
 The switch that the IP is built for is four pfet_01v8 of 400 um, with equalising MIMs of 8.5, 6, 6 and 7 pF across P1 to P4 and balancing resistors of 1 MOhm across each, as the load model has them. The datasheet states them as application requirements.
 
@@ -41,6 +41,8 @@ With the switch on, each middle gate sits at VDD3, so every device of the switch
 
 - Turning on, a small inverter of `gate` (gate_nb, from VH) pulls g2 to VDD3, and g3 and g4 are passed VDD3 from the gate above by NMOS devices whose gates are their own sources, so each middle gate falls only as its source rises. The equalising MIMs make the inner nodes rise together with P1's edge.
 - Turning off, an NMOS gated by `gate` itself lifts g2 towards n1 within about 0.2 ns, and 1 pF MIMs from g2 to g3 and g3 to g4 carry the lift down the stack. A second inverter (gate_n), supplied from n1 so that it never leads the switch nodes, finishes the lift of g2 and g3, and NMOS ties gated by the gate above finish g3 and g4. Every device then stops within about 0.3 ns, and the MIMs divide the fall of `out`.
+
+The law holds the switch within its rating only while `out` follows n3 at once, which a resistive load allows. With a capacitor on `out` the middle gates reach VDD3 before the load has charged, and P4 then holds VH less `out`. `benches/stack_cload.spice` runs the block with 100 pF beside the 5 mA load, and its four rows (switch and stack bias, peak and settled margin) miss at every corner, up to 5.90 V on P4 at ff_cold. `make cload-sweep` runs the same bench from 0 to 1 nF at tt, ss_cold and ff_cold (the Capacitive load sweep note, `doc/datasheet_cload.png`), and every corner is over 2.2 V from 1 pF on. The switch is therefore specified with no capacitance on `out` beyond its own. The design failures note (section Stacked switch with a capacitive load on out) records six gate laws that share VH less `out` among the four devices, with the best turn-on at 2.35 to 2.8 V at tt in scratch runs, and why none is in the design.
 
 The stack bias is simulated from its schematic with junction areas and estimated wire loads. `benches/stack.spice` runs it as a block with the divider, the switch and its 5 mA load, and prints every pair of every switch and stack-bias device. The design failures note (section Stack bias of the switch's middle gates) records the nine attempts and the block run at every corner.
 
@@ -172,7 +174,7 @@ make bounce-sweep
 make datasheet
 ```
 
-Two studies run outside CI and write their notes under `doc/`. `make crossings` runs function, edges, ramp_1us, disturb and coupling with `signoff sim` at the ten corner crossings that the specification's ranges allow beyond the sign-off corners. The crossings are the corners of `benches/crossings.toml`, which includes the sign-off configuration. The note (`doc/crossings.rst`) transcribes signoff's verdicts and figures, and the target exits with signoff's status, so non-zero while a row misses there. `make flop-study` runs single kit flops at ff_cold and tt (`doc/flop_study.rst`).
+Three studies run outside CI and write their notes under `doc/`. `make crossings` runs function, edges, ramp_1us, disturb and coupling with `signoff sim` at the ten corner crossings that the specification's ranges allow beyond the sign-off corners. The crossings are the corners of `benches/crossings.toml`, which includes the sign-off configuration. The note (`doc/crossings.rst`) transcribes signoff's verdicts and figures, and the target exits with signoff's status, so non-zero while a row misses there. `make flop-study` runs single kit flops at ff_cold and tt (`doc/flop_study.rst`). `make cload-sweep` runs the stack bench with 0, 1, 3, 10, 30, 100, 300 and 1000 pF on `out` at tt, ss_cold and ff_cold, and writes `doc/cload_sweep.rst`, `doc/datasheet_cload.png` and a CSV under `build/cload_sweep`, failed runs included. It exits non-zero while a device is over 2.2 V.
 
 The plot below is one input pulse of the tt edges run of `make main`, with the extracted core, written by `python3 -m watlift.plot`.
 
