@@ -41,3 +41,16 @@ def write_raw(tmp_path):
         return path
 
     return write
+
+
+@pytest.fixture
+def parse_figures():
+    """The name = value lines that a post function printed, as a dictionary."""
+    def parse(text):
+        found = {}
+        for line in text.splitlines():
+            name, equals, value = line.partition(" = ")
+            if equals:
+                found[name] = float(value)
+        return found
+    return parse

@@ -92,19 +92,10 @@ def bench_raw(write_raw, **options):
     return read_raw(write_raw(["time", *columns], [time, *columns.values()]))
 
 
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            found[name] = float(value)
-    return found
-
-
-def test_stack_figures(corner, write_raw, capsys):
+def test_stack_figures(corner, write_raw, capsys, parse_figures):
     stack(bench_raw(write_raw), corner)
     printed = capsys.readouterr().out
-    found = figures(printed)
+    found = parse_figures(printed)
 
     assert found["switch_stress_peak_v"] == pytest.approx(2.1)
     assert found["switch_fast_peak_v"] == pytest.approx(2.1)
@@ -133,12 +124,12 @@ def test_stack_figures(corner, write_raw, capsys):
     assert found["switch_drop_v"] == pytest.approx(0.3)
 
 
-def test_fast_peak_leaves_out_the_slow_turn_on(corner, write_raw, capsys):
+def test_fast_peak_leaves_out_the_slow_turn_on(corner, write_raw, capsys, parse_figures):
     time, columns = bench_waves()
     columns["v(n1)"] = columns["v(n1)"] + plateau(time, 10.05 * US, 10.08 * US, 3.0)
     stack(read_raw(write_raw(["time", *columns], [time, *columns.values()])), corner)
     printed = capsys.readouterr().out
-    found = figures(printed)
+    found = parse_figures(printed)
     assert found["switch_stress_peak_v"] > 2.5
     assert found["switch_fast_peak_v"] == pytest.approx(2.1)
     assert "worst of switch_fast_peak_v: xload.xp2 ds" in printed
@@ -185,10 +176,10 @@ def drop_raw(write_raw, turn_on):
     return read_raw(write_raw(names, [time, gate, np.full_like(time, VH), out]))
 
 
-def test_switch_drop_after_a_microsecond_on(corner, write_raw, capsys):
+def test_switch_drop_after_a_microsecond_on(corner, write_raw, capsys, parse_figures):
     raw = drop_raw(write_raw, 3.8 * US)
     switch_drop(raw, corner, "xhigh", 4.9 * US, 5 * US, 1 * US)
-    assert figures(capsys.readouterr().out)["switch_drop_v"] == pytest.approx(0.325)
+    assert parse_figures(capsys.readouterr().out)["switch_drop_v"] == pytest.approx(0.325)
 
 
 def test_switch_drop_too_soon_after_turn_on_fails(corner, write_raw):

@@ -114,21 +114,12 @@ def near(value):
     return pytest.approx(value, rel=1e-5)
 
 
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            found[name] = float(value)
-    return found
-
-
 # FIGURES
 
-def test_stack_cload_figures(corner, write_raw, capsys):
+def test_stack_cload_figures(corner, write_raw, capsys, parse_figures):
     stack_cload(bench_raw(write_raw), corner)
     printed = capsys.readouterr().out
-    found = figures(printed)
+    found = parse_figures(printed)
 
     assert found["p1_peak_v"] == near(2.0)
     assert found["p2_peak_v"] == near(1.8)
@@ -150,9 +141,9 @@ def test_stack_cload_figures(corner, write_raw, capsys):
     assert found["out_fall_ns"] == near(SHARE * SECOND_FALL / NS)
 
 
-def test_worst_edge_of_out_in_either_pulse(corner, write_raw, capsys):
+def test_worst_edge_of_out_in_either_pulse(corner, write_raw, capsys, parse_figures):
     stack_cload(bench_raw(write_raw, first_rise=10 * NS), corner)
-    found = figures(capsys.readouterr().out)
+    found = parse_figures(capsys.readouterr().out)
     assert found["out_rise_ns"] == near(SHARE * SECOND_RISE / NS)
     assert found["out_fall_ns"] == near(SHARE * SECOND_FALL / NS)
 
