@@ -118,6 +118,69 @@ def test_bounce_disturbance_falls_with_slower_edge():
     assert slow < fast / 2
 
 
+def _euler_latch_peak(amplitude, edge, tau, supply_tau, k=1.0, steps=200000):
+    """Independent forward-Euler run of the bounce trapezoid through the supply low-pass and
+    the hold's high-pass; returns the largest latch-node excursion."""
+    end = 4 * edge + 20 * max(tau, supply_tau)
+    dt = end / steps
+    drive = latch = peak = 0.0
+    previous = 0.0
+    for step in range(steps + 1):
+        t = step * dt
+        if t < edge:
+            supply = amplitude * t / edge
+        elif t < 3 * edge:
+            supply = amplitude
+        elif t < 4 * edge:
+            supply = amplitude * (4 * edge - t) / edge
+        else:
+            supply = 0.0
+        drive += dt * (supply - drive) / supply_tau
+        latch += k * (drive - previous) - dt * latch / tau
+        previous = drive
+        peak = max(peak, abs(latch))
+    return peak
+
+
+def test_bounce_disturbance_through_supply_low_pass_matches_euler():
+    model = equations.bounce_disturbance(1.0, 0.1, 1000 * PS, 300 * PS, supply_tau=4000 * PS)
+    assert model == pytest.approx(_euler_latch_peak(0.1, 1000 * PS, 300 * PS, 4000 * PS), rel=2e-3)
+
+
+def test_bounce_disturbance_tiny_supply_time_constant_is_closed_form():
+    closed = equations.bounce_disturbance(0.8, 0.2, 300 * PS, 300 * PS)
+    assert equations.bounce_disturbance(0.8, 0.2, 300 * PS, 300 * PS, supply_tau=1e-3 * PS) == pytest.approx(closed, rel=1e-3)
+
+
+def test_bounce_disturbance_falls_with_supply_filter():
+    bare = equations.bounce_disturbance(0.8, 0.2, 1000 * PS, 300 * PS)
+    filtered = equations.bounce_disturbance(0.8, 0.2, 1000 * PS, 300 * PS, supply_tau=4000 * PS)
+    assert filtered < bare / 3
+
+
+def test_bounce_disturbance_rejects_negative_supply_time_constant():
+    with pytest.raises(MeasureError):
+        equations.bounce_disturbance(0.8, 0.2, 300 * PS, 300 * PS, supply_tau=-1 * PS)
+    with pytest.raises(MeasureError):
+        equations.bounce_disturbance(0.8, 0.2, 300 * PS, 300 * PS, supply_tau=float("nan"))
+
+
+def test_low_pass_time_constant_known_answer():
+    # first-order low-pass at its corner: |H| = 1/sqrt(2), tau = 1 / (2 pi f)
+    tau = 1e-9
+    f = 1 / (2 * math.pi * tau)
+    response = 1 / complex(1, 2 * math.pi * f * tau)
+    assert equations.low_pass_time_constant(response, f) == pytest.approx(tau)
+    f = 30e6
+    assert equations.low_pass_time_constant(1 / complex(1, 2 * math.pi * f * 4e-9), f) == pytest.approx(4e-9)
+
+
+@pytest.mark.parametrize("gain", [0.0, 1.0, 1.2, float("nan")])
+def test_low_pass_time_constant_rejects_gain_outside_zero_one(gain):
+    with pytest.raises(MeasureError):
+        equations.low_pass_time_constant(gain, 30e6)
+
+
 def test_toggle_amplitude():
     assert equations.toggle_amplitude(0.8, 300 * PS, 300 * PS, 1.0) == pytest.approx(1 / (0.8 * (1 - math.exp(-1))))
 

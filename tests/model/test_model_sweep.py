@@ -7,8 +7,8 @@ from watlift.model import sweep
 
 def parameters(off_k, on_k):
     return {"vh": 7.2, "switching": {"latch": 6.3, "latch_b": 6.2},
-            "hold": {"off": {"k": off_k, "tau": 0.25e-9, "gate_transfer": 1e-3},
-                     "on": {"k": on_k, "tau": 0.25e-9, "gate_transfer": 1e-4}}}
+            "hold": {"off": {"k": off_k, "tau": 0.25e-9, "supply_tau": 0.0, "gate_transfer": 1e-3},
+                     "on": {"k": on_k, "tau": 0.25e-9, "supply_tau": 0.0, "gate_transfer": 1e-4}}}
 
 
 def row(rows, amplitude_mv, edge_ns):
@@ -39,3 +39,13 @@ def test_sweep_missing_parameter_raises():
     del broken["hold"]["on"]["tau"]
     with pytest.raises(KeyError):
         sweep.sweep(broken)
+
+
+def test_sweep_filtered_drive_supply_lowers_the_disturbance():
+    filtered = parameters(0.8, 0.4)
+    for state in ("off", "on"):
+        filtered["hold"][state]["supply_tau"] = 4e-9
+    bare = row(sweep.sweep(parameters(0.8, 0.4)), 200, 1.0)
+    slow = row(sweep.sweep(filtered), 200, 1.0)
+    assert slow["latch_mv"] < bare["latch_mv"] / 3
+    assert slow["toggle_mv"] > bare["toggle_mv"] * 3

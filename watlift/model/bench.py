@@ -91,7 +91,8 @@ def print_bounce(coupled, switching, bounce):
     for state, entry in coupled["states"].items():
         hold = entry["hold"]
         print(f"latch held {state}: {hold['node']} coupling {hold['k']:.3f} from one drive, hold time constant "
-              f"{hold['tau'] * 1e12:.1f} ps, gate over latch node {hold['gate_transfer']:.3g} at 1 GHz")
+              f"{hold['tau'] * 1e12:.1f} ps, drive supply time constant {hold['supply_tau'] * 1e9:.2f} ns, "
+              f"gate over latch node {hold['gate_transfer']:.3g} at 1 GHz")
     print(f"latch halves switch at {switching['latch_b']:.3f} V on q and {switching['latch']:.3f} V on qb")
     print("bounce figures: 200 mV on VDD with 0.25 ns edges (1 ns at the base), worse output state")
     print_figure("model_bounce_q_mv", bounce["latch"])
@@ -144,6 +145,9 @@ def run_model(corner):
     print_coupling(coupled)
 
     noise, poly_ratio, switching = blocks.stage_noise(corner)
+    supply = blocks.supply_time_constants(corner)
+    for state, entry in coupled["states"].items():
+        entry["hold"]["supply_tau"] = supply[state]
     holds = {state: entry["hold"] for state, entry in coupled["states"].items()}
     bounce = equations.worst_bounce(holds, corner.vh, switching, -SPEC_BOUNCE, SPEC_BOUNCE_EDGE)
     print_bounce(coupled, switching, bounce)

@@ -123,6 +123,19 @@ SIDES = {"on": ("drive_on", "mid_on", "qb"), "off": ("drive_off", "mid_off", "q"
 COPIES = ("f", "n")             # latch held off, held on
 
 
+SUPPLY_FREQUENCY = 30e6
+
+
+def supply_time_constants(corner):
+    """Time constants of the driver's two filtered supplies, vdd_buffer (the off path) and
+    vdd_local (the on inverter), each taken as a first-order low-pass from VDD."""
+    output = decks.run(corner.folder, "supply.spice", decks.render(
+        "supply.spice", corner.replacements(FREQUENCY=f"{SUPPLY_FREQUENCY:g}")))
+    values = decks.printed_values(output, ["buffer", "local"])
+    return {name: equations.low_pass_time_constant(values[net], SUPPLY_FREQUENCY)
+            for name, net in (("off", "buffer"), ("on", "local"))}
+
+
 def capacitance_matrix(corner):
     """Admittance matrices of the six coupling nodes at 1 GHz, latch held off and held on,
     from current injected at each node in turn, with the gate's answer to each."""

@@ -139,19 +139,50 @@ def hold_time_constant(capacitance, conductance):
     return _positive("hold capacitance", capacitance) / _positive("hold conductance", conductance)
 
 
-def bounce_disturbance(k, amplitude, edge, tau):
-    """Peak latch-node excursion for a supply edge of the given amplitude and ramp time,
-    coupled with ratio k and pulled back by the holding device with time constant tau."""
+def low_pass_time_constant(response, frequency):
+    """Time constant of a first-order low-pass from its complex response at one frequency."""
+    frequency = _positive("frequency", frequency)
+    gain = abs(response)
+    if not math.isfinite(gain) or not 0 < gain < 1:
+        raise MeasureError(f"low-pass gain {gain} at {frequency:g} Hz is not between 0 and 1")
+    return math.sqrt(1 / gain**2 - 1) / (2 * math.pi * frequency)
+
+
+def _ramp_response(t, tau, supply_tau):
+    """Latch-node response to a unit-slope ramp from t = 0 that reaches the drive node through
+    a low-pass of supply_tau and the latch node through the hold's high-pass of tau."""
+    t = np.maximum(t, 0.0)
+    if supply_tau == 0:
+        return tau * (1 - np.exp(-t / tau))
+    if math.isclose(supply_tau, tau, rel_tol=1e-6):
+        supply_tau = tau * (1 + 1e-6)
+    return tau * (1 - (supply_tau * np.exp(-t / supply_tau) - tau * np.exp(-t / tau)) / (supply_tau - tau))
+
+
+def bounce_disturbance(k, amplitude, edge, tau, supply_tau=0.0):
+    """Peak latch-node excursion for a bounce of the given amplitude whose edges take edge and
+    whose top lasts two edges, coupled with ratio k and pulled back by the holding device with
+    time constant tau. The drive node follows the supply through a first-order low-pass of
+    supply_tau, or at once when supply_tau is 0, where the peak is at the end of the first
+    edge."""
     k, tau = _positive("k", k), _positive("hold time constant", tau)
     edge = _positive("edge time", edge)
     amplitude = _finite("bounce amplitude", amplitude)
-    return k * abs(amplitude) * tau / edge * (1 - math.exp(-edge / tau))
+    supply_tau = _finite("supply time constant", supply_tau)
+    if supply_tau < 0:
+        raise MeasureError(f"supply time constant {supply_tau} is negative")
+    if supply_tau == 0:
+        return k * abs(amplitude) * tau / edge * (1 - math.exp(-edge / tau))
+    times = np.linspace(0.0, 4 * edge + 20 * max(tau, supply_tau), 20001)
+    response = sum(sign * _ramp_response(times - start * edge, tau, supply_tau)
+                   for sign, start in ((1, 0), (-1, 1), (-1, 3), (1, 4)))
+    return k * abs(amplitude) / edge * float(np.abs(response).max())
 
 
-def toggle_amplitude(k, edge, tau, margin):
+def toggle_amplitude(k, edge, tau, margin, supply_tau=0.0):
     """Bounce amplitude whose latch-node excursion reaches the margin to the trip point."""
     margin = _positive("trip margin", margin)
-    return margin / bounce_disturbance(k, 1.0, edge, tau)
+    return margin / bounce_disturbance(k, 1.0, edge, tau, supply_tau)
 
 
 def worst_bounce(holds, vh, switching, amplitude, edge):
@@ -163,8 +194,9 @@ def worst_bounce(holds, vh, switching, amplitude, edge):
     worst = {"latch": 0.0, "gate": 0.0, "toggle": None}
     for state, driven in (("off", "latch_b"), ("on", "latch")):
         hold = holds[state]
-        disturbance = bounce_disturbance(hold["k"], amplitude, edge, hold["tau"])
-        toggle = toggle_amplitude(hold["k"], edge, hold["tau"], vh - switching[driven])
+        supply_tau = hold["supply_tau"]
+        disturbance = bounce_disturbance(hold["k"], amplitude, edge, hold["tau"], supply_tau)
+        toggle = toggle_amplitude(hold["k"], edge, hold["tau"], vh - switching[driven], supply_tau)
         worst["latch"] = max(worst["latch"], disturbance)
         worst["gate"] = max(worst["gate"], disturbance * hold["gate_transfer"])
         worst["toggle"] = toggle if worst["toggle"] is None else min(worst["toggle"], toggle)

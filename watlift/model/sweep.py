@@ -73,7 +73,7 @@ def transistor_point(name, parameters):
     rows = []
     for state in ("off", "on"):
         hold = parameters["hold"][state]
-        latch = equations.bounce_disturbance(hold["k"], amplitude, edge, hold["tau"])
+        latch = equations.bounce_disturbance(hold["k"], amplitude, edge, hold["tau"], hold["supply_tau"])
         rows.append({"state": state, "node": hold["node"], "model_mv": latch * 1e3,
                      "transistor_mv": measured[f"{state}_latch"] * 1e3,
                      "model_gate_mv": latch * hold["gate_transfer"] * 1e3,
@@ -88,11 +88,14 @@ def write_note(results, comparison, comparison_error):
     lines += heading("Bounce sweep", "=")
     lines += [
         "The model predicts how far a bounce on VDD moves the latch node that it pushes, and the",
-        "gate behind it. The drive pin follows VDD, the coupled step is k x the bounce, and the",
-        "holding device pulls the node back with its own time constant, so a ramp of edge t gives",
-        "k A (tau / t)(1 - exp(-t / tau)). The latch toggles once the node passes the switching",
-        "point of the half that it drives. k, tau, the gate's transfer and the switching points",
-        "come from block runs at each corner (the model bench's parameters).",
+        "gate behind it. The drive pin follows VDD through the driver's filtered supply, a",
+        "first-order low-pass of time constant tau_s; the coupled step is k x the drive pin's",
+        "move, and the holding device pulls the node back with its own time constant tau. With",
+        "tau_s = 0 a ramp of edge t gives k A (tau / t)(1 - exp(-t / tau)); with the filter the",
+        "trapezoid is passed through both poles and its largest excursion is taken. The latch",
+        "toggles once the node passes the switching point of the half that it drives. k, tau,",
+        "tau_s, the gate's transfer and the switching points come from block runs at each corner",
+        "(the model bench's parameters; tau_s from an AC run of the driver's supply filter).",
         "",
         "Each bounce rises and falls with the same edge and stays flat for two edges, so the",
         "specification's 1 ns bounce has 0.25 ns edges. The worse of the two output states is",
@@ -104,13 +107,15 @@ def write_note(results, comparison, comparison_error):
     body = []
     for name, (parameters, status, rows) in results.items():
         if rows is None:
-            body.append([name, "", "", "", "", status])
+            body.append([name, "", "", "", "", "", status])
             continue
         spec = next(row for row in rows if row["amplitude_mv"] == 200 and abs(row["edge_ns"] - 0.25) < 1e-9)
         body.append([name, f"{parameters['hold']['off']['k']:.3f}, {parameters['hold']['on']['k']:.3f}",
                      f"{parameters['hold']['off']['tau'] * 1e12:.0f}, {parameters['hold']['on']['tau'] * 1e12:.0f}",
+                     f"{parameters['hold']['off']['supply_tau'] * 1e9:.2f}, "
+                     f"{parameters['hold']['on']['supply_tau'] * 1e9:.2f}",
                      f"{spec['latch_mv']:.1f}", f"{spec['toggle_mv']:.0f}", status])
-    lines += grid_table(["Corner", "k off, on", "tau off, on (ps)", "Latch node at 200 mV (mV)",
+    lines += grid_table(["Corner", "k off, on", "tau off, on (ps)", "tau_s off, on (ns)", "Latch node at 200 mV (mV)",
                          "Toggle amplitude (mV)", "Model bench"], body)
 
     lines += heading("Latch-node disturbance", "-")
