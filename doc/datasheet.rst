@@ -7,12 +7,12 @@ Each input edge crosses the 3 x VDD gap through two MIM capacitors in series int
 
 Features:
 
-- Propagation delay of 0.63 to 0.70 ns at tt and at most 1.18 ns at every corner, pulse-width distortion below 0.10 ns with mismatch.
+- Propagation delay of 0.63 to 0.70 ns at tt and at most 1.22 ns at every corner, pulse-width distortion of at most 0.11 ns over corners and mismatch.
 - No static current in the level shifter or the stack bias beyond leakage. The divider takes about 6 uA from VH, and the whole IP 8.2 uA at 1 MHz and tt.
 - Switch gate within 0.13 V of VH during 1 us and 10 us rail ramps.
 - No false toggle under 200 mV of VDD bounce or a 0.5 V rail slew in 2 ns.
 - Latch, capacitors and output buffer drawn in 61.3 um x 82.4 um.
-- Every device of a four-device stacked switch within both stress limits at every corner, with no gate charge returned to the divider, and a drop of at most 0.3 V at 5 mA.
+- Every device of a four-device stacked switch within both stress limits at every corner with a resistive load, with no gate charge returned to the divider, and a drop of at most 0.3 V at 5 mA.
 
 Block diagram
 -------------
@@ -150,7 +150,7 @@ The same bench runs the whole circuit at the corner and prints the model's error
 
 Jitter is an estimate from .noise, never from a transient noise run. Each stage's output noise at its switching point (1 MHz to 100 GHz) is divided by its slew there, and the stages are added in quadrature. The buf_8 stage gives most of it (2.49 of 2.57 ps at tt). A stage held at its switching point has more gain than an edge passing through it, so we take the figure as pessimistic. The bench checks that res_high_po makes 4kTR of noise in .noise, with KLU off.
 
-For bounce rejection, a supply edge of amplitude A and ramp time t moves the latch node that it pushes by k A (tau / t)(1 - exp(-t / tau)), where tau is the hold time constant of that node. ``make bounce-sweep`` runs this over amplitudes of 50 mV to 1 V and edges of 0.1 to 2 ns at every corner, and the bounce sweep note gives the grid. At tt with 200 mV and 0.25 ns edges, the model gives 111 and 123 mV on q and qb against 101 and 113 mV in a transistor run. No point up to 1 V toggles the latch, and the model puts the toggle amplitude at 1.1 to 1.9 V. The gate itself moves by less than 0.1 mV in both.
+For bounce rejection, the drive pins follow VDD through the driver's filtered supplies, a first-order low-pass of time constant tau_s (3.1 to 4.4 ns over the corners, from an AC run of the filter). A supply edge of amplitude A and ramp time t, passed through that low-pass, moves the latch node that it pushes by k times the drive pin's move, pulled back with tau, the hold time constant of that node; with tau_s = 0 this is k A (tau / t)(1 - exp(-t / tau)). ``make bounce-sweep`` runs this over amplitudes of 50 mV to 1 V and edges of 0.1 to 2 ns at every corner, and the bounce sweep note gives the grid. At tt with 200 mV and 0.25 ns edges, the model gives 10.8 and 13.4 mV on q and qb against 10.2 and 12.7 mV in a transistor run (the bounce sweep note, run of 2026-12-21 on the model and the extracted core). No point up to 1 V toggles the latch, and the model puts the toggle amplitude above 8 V. The gate itself moves by less than 0.01 mV in both.
 
 .. figure:: datasheet_bounce.png
    :width: 70%
@@ -176,7 +176,7 @@ Unmet figures
 
 - Device stress in the VDD-domain kit cells. The specification's stress rows miss in the sequencer's kit flops (2.31 V peak at ff_cold, and a steady margin of -0.24 V at ss_cold) and, under the 200 mV bounce, in the kit flops and NAND2 (2.39 V at ff_cold). A clocked feedback node of every kit flop floats past its rail for half a clock period after a change of state. Four attempts are recorded in the design failures note, and the rows are marked out of reach. The stack devices (core, bias, stack bias, switch P1 and P2's gate pairs) and every pair of the switch are within both limits at every corner.
 - Corner crossings. At ss with VDD 1.98 V and -40 C, P4 takes 2.23 V at turn-on, and at ff and 125 C with the passives high P1's steady margin is -0.032 V after a 20 ns pulse (the corner crossings note).
-- Delay stretch rows. 1.17 ns at ss_cold against the 0.6 ns stretch goal, with the larger switch gate. The 1.5 ns row is met.
+- Delay stretch rows. 1.22 ns at ss_cold against the 0.6 ns stretch goal, with the larger switch gate and the filtered driver supplies. The 1.5 ns row is met.
 
 - Capacitive load on out. With 100 pF beside the 5 mA load the stack bench puts up to 5.90 V on P4 (ff_cold) at turn-on and leaves P4's gate-drain at 4.4 V after a short pulse, so the four capacitive-load rows miss at every corner. Six gate laws that share VH less ``out`` among the devices are recorded in the design failures note. The best of them holds every pair within 1.9 V at a 100 pF turn-off and reaches 2.35 to 2.8 V at turn-on at tt, in scratch runs of the block. The sweep below is from the shipped stack bias.
 

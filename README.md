@@ -57,28 +57,28 @@ All figures come from the sign-off run of `.ci/run` in a fresh clone on 2026-12-
 | Row | Limit | tt | Worst | Source | Status |
 |---|---|---|---|---|---|
 | function_typical, function (bit errors) | 0 | 0 | 0 at every corner | extracted core | met |
-| delay_rise | 1.5 ns | 0.631 ns | 1.101 ns (ss_cold) | extracted core | met |
-| delay_fall | 1.5 ns | 0.695 ns | 1.181 ns (ss_cold) | extracted core | met |
-| distortion | 0.5 ns | 0.064 ns | 0.084 ns (ss_cold) | extracted core | met |
-| distortion_mismatch (30 samples, tt) | 0.5 ns | | 0.100 ns | extracted core | met |
+| delay_rise | 1.5 ns | 0.634 ns | 1.114 ns (ss_cold) | extracted core | met |
+| delay_fall | 1.5 ns | 0.704 ns | 1.222 ns (ss_cold) | extracted core | met |
+| distortion | 0.5 ns | 0.071 ns | 0.111 ns (ss_cold) | extracted core | met |
+| distortion_mismatch (30 samples, tt) | 0.5 ns | | 0.093 ns | extracted core | met |
 | stress_switching_peak | 2.2 V | 2.10 V | 2.31 V (ff_cold) | extracted core | missed in the sequencer's kit flops, out of reach |
 | stress_switching_steady (margin) | 0 V | -0.18 V | -0.21 V (ss_cold) | extracted core | missed in the sequencer's kit flops, out of reach |
 | stress_ramp_1us_peak, stress_ramp_10us_peak | 2.2 V | 2.10 V | 2.24 V (ff_cold) | extracted core | missed in the sequencer's kit flops, out of reach |
 | stress_ramp_1us_steady, stress_ramp_10us_steady | 0 V | -0.18 V | -0.24 V (ss_cold) | extracted core | missed in the sequencer's kit flops, out of reach |
 | ramp_1us_gate | 0.3 V | 0.091 V | 0.121 V (ss_cold) | extracted core | met |
 | ramp_10us_gate | 0.3 V | 0.070 V | 0.104 V (ss_cold) | extracted core | met |
-| startup_mismatch (20 samples, tt) | 0.3 V | | 0.094 V | extracted core | met |
+| startup_mismatch (20 samples, tt) | 0.3 V | | 0.096 V | extracted core | met |
 | release_low and release_high, both ramps | 4 us | 1.30 us | 1.30 us | extracted core | met |
-| bounce_disturbance | 0.3 V | 0.02 mV | 0.02 mV | extracted core | met, stretch met |
+| bounce_disturbance | 0.3 V | 0.7 uV | 0.9 uV (ss_hot) | extracted core | met, stretch met |
 | slew_disturbance | 0.3 V | 0.7 mV | 1.0 mV (ss_cold) | extracted core | met, stretch met |
 | false_toggles | 0 | 0 | 0 | extracted core | met |
 | vh_current (tt only), stack bias included | 25 uA | 8.15 uA | | extracted core | met |
-| model_delay | 20 % | 2.3 % | 3.5 % (ss_hot) | model against extracted core | met |
+| model_delay | 20 % | 2.8 % | 4.3 % (ss_hot) | model against extracted core | met |
 | logic_bench (failures) | 0 | 0 | | RTL and routed netlist | met |
 | flow_setup_slack | 0 ns | 0.153 ns | worst of slow and fast | routed layout | met |
 | flow_hold_slack | 0 ns | 0.146 ns | worst of slow and fast | routed layout | met |
 | flow_violations | 0 | 0 | | routed layout | met |
-| delay stretch rows | 0.6 ns | 0.695 ns | 1.181 ns (ss_cold) | extracted core | missed (stretch) |
+| delay stretch rows | 0.6 ns | 0.704 ns | 1.222 ns (ss_cold) | extracted core | missed (stretch) |
 
 Project rows, from the same run. The stack rows cover the core, the bias, the stack bias, switch P1 whole and P2's gate-source, gate-drain and bulk pairs, and the switch rows every pair of P1 to P4.
 
@@ -102,6 +102,10 @@ Project rows, from the same run. The stack rows cover the core, the bias, the st
 | switch_block_steady (block bench) | stack.switch_steady_margin_v | 0 V | +0.029 V | +0.007 V (ff_hot) | met |
 | stack_vdd3_current (tt only) | stack.stack_vdd3_current_ua | 10 uA | 2.9 nA | | met |
 | stack_out_current (tt only) | stack.stack_out_current_ua | 10 uA | 0.02 nA | | met |
+| switch_cload_peak (100 pF on out, block bench) | stack_cload.switch_stress_peak_v | 2.2 V | 5.77 V | 5.90 V (ff_cold) | missed, pending |
+| switch_cload_steady (100 pF on out, block bench) | stack_cload.switch_steady_margin_v | 0 V | -1.64 V | -2.66 V (ss_cold) | missed, pending |
+| stack_bias_cload_peak (100 pF on out, block bench) | stack_cload.stack_bias_peak_v | 2.2 V | 5.77 V | 5.90 V (ff_cold) | missed, pending |
+| stack_bias_cload_steady (100 pF on out, block bench) | stack_cload.stack_bias_steady_margin_v | 0 V | -1.64 V | -2.66 V (ss_cold) | missed, pending |
 | coupling_q, coupling_qb | .ac ratio, whole circuit | 0.65 to 0.85 | 0.756 and 0.711 | 0.683 (qb, ff_hot) to 0.776 | met |
 | core_coupling_q, core_coupling_qb | .ac ratio, core alone | 0.65 to 0.85 | 0.744 and 0.729 | 0.704 (qb, ff_hot) to 0.765 | met |
 
@@ -119,7 +123,7 @@ The model bench, at each corner of the same run (model figures, against the extr
 | ff_cold | 0.449, 0.529 ns | 0.452, 0.536 ns | 1.2 % | 1.5 ps | 0.760, 0.746 |
 | ff_hot | 0.526, 0.549 ns | 0.534, 0.560 ns | 2.0 % | 1.0 ps | 0.707, 0.693 |
 
-The jitter is an estimate from .noise at each stage's switching point, never from a transient noise run. `make bounce-sweep` (outside CI, the Bounce sweep note) sweeps VDD bounce amplitude and edge time on the model at every corner and compares one point with a transistor run at tt.
+The jitter is an estimate from .noise at each stage's switching point, never from a transient noise run. `make bounce-sweep` (outside CI, the Bounce sweep note) sweeps VDD bounce amplitude and edge time on the model at every corner and compares one point with a transistor run at tt. The model carries the driver's filtered supplies as a low-pass of 3.1 to 4.4 ns; at tt with 200 mV and 0.25 ns edges it gives 13.4 mV on the latch node against 12.7 mV in the transistor run (make bounce-sweep of 2026-12-21, model and extracted core).
 
 Figures with no row, from the same run:
 
