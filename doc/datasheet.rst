@@ -108,7 +108,7 @@ Results
 
 .. include:: datasheet_results.rst
 
-The table above is the sign-off run of ``.ci/run`` in a fresh clone on 2026-12-21 (``signoff run signoff/watlift.toml``), written into this folder by ``make datasheet``. Every transistor bench simulates the core from its extracted layout (Magic, capacitance only) and the kit cells of the sequencer, the off-path buffer and the bench's inv_1 from the kit's layouts extracted the same way. The driver's inverter, the bias divider, the stack bias and the load switch stay schematic, with junction areas and estimated wire loads. The source column says "extracted core" for those figures, and "schematic block" for the stack bias's own bench, which has no core. Mismatch rows give the worst of their samples under tt. The rows after the specification's are the project's own. The stack rows hold the core, the bias, the stack bias, switch P1 and P2's gate pairs to the specification's stress limits, and the switch rows hold every pair of P1 to P4 to them.
+The table above is the sign-off run of ``.ci/run`` in a fresh clone of commit 413e5cd on 2026-12-21 (``signoff run signoff/watlift.toml``), written into this folder by ``make datasheet``. Every transistor bench simulates the core from its extracted layout (Magic, capacitance only) and the kit cells of the sequencer, the off-path buffer and the bench's inv_1 from the kit's layouts extracted the same way. The driver's inverter, the bias divider, the stack bias and the load switch stay schematic, with junction areas and estimated wire loads. The source column says "extracted core" for those figures, and "schematic block" for the stack bias's own bench, which has no core. Mismatch rows give the worst of their samples under tt. The rows after the specification's are the project's own. The stack rows hold the core, the bias, the stack bias, switch P1 and P2's gate pairs to the specification's stress limits, and the switch rows hold every pair of P1 to P4 to them.
 
 The drawn core measures 61.3 um x 82.4 um (5050 um2), and the routed sequencer 45 um x 45 um. Figures that no row names, from the same run:
 
@@ -148,7 +148,7 @@ The same bench runs the whole circuit at the corner and prints the model's error
 
 .. include:: datasheet_model.rst
 
-Jitter is an estimate from .noise, never from a transient noise run. Each stage's output noise at its switching point (1 MHz to 100 GHz) is divided by its slew there, and the stages are added in quadrature. The buf_8 stage gives most of it (2.49 of 2.57 ps at tt). A stage held at its switching point has more gain than an edge passing through it, so we take the figure as pessimistic. The bench checks that res_high_po makes 4kTR of noise in .noise, with KLU off.
+Jitter is an estimate from .noise, never from a transient noise run. Each stage's output noise at its switching point (1 MHz to 100 GHz) is divided by its slew there, and the stages are added in quadrature. The buf_8 stage gives the largest part (0.80 of 1.05 ps at tt, in a run of the model bench at tt on 2026-12-21, model and extracted core), then the latch (0.60 ps). A stage held at its switching point has more gain than an edge passing through it, so we take the figure as pessimistic. The bench checks that res_high_po makes 4kTR of noise in .noise, with KLU off.
 
 For bounce rejection, the drive pins follow VDD through the driver's filtered supplies, a first-order low-pass of time constant tau_s (3.1 to 4.4 ns over the corners, from an AC run of the filter). A supply edge of amplitude A and ramp time t, passed through that low-pass, moves the latch node that it pushes by k times the drive pin's move, pulled back with tau, the hold time constant of that node; with tau_s = 0 this is k A (tau / t)(1 - exp(-t / tau)). ``make bounce-sweep`` runs this over amplitudes of 50 mV to 1 V and edges of 0.1 to 2 ns at every corner, and the bounce sweep note gives the grid. At tt with 200 mV and 0.25 ns edges, the model gives 10.8 and 13.4 mV on q and qb against 10.2 and 12.7 mV in a transistor run (the bounce sweep note, run of 2026-12-21 on the model and the extracted core). No point up to 1 V toggles the latch, and the model puts the toggle amplitude above 8 V. The gate itself moves by less than 0.01 mV in both.
 

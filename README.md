@@ -52,7 +52,7 @@ The core is drawn by one Magic script on the kit's device generators (`make layo
 
 ## Results
 
-All figures come from the sign-off run of `.ci/run` in a fresh clone on 2026-12-21, which runs `signoff run signoff/watlift_core.toml` (SIGNOFF PASS) and `signoff run signoff/watlift.toml` (SIGNOFF OPEN, every miss in the pending list, four planted faults caught). Every transistor bench simulates the core from its extracted layout (Magic, capacitance only) at all five corners and in both mismatch runs, and the kit cells of the sequencer, the off-path buf_8 and the bench's inv_1 from the kit's layouts extracted the same way. The driver's inverter, the bias divider, the stack bias and the load switch stay schematic, so signoff labels each row "on the schematic" and lists those blocks in its notes. The source column says which figures come from the model, the RTL, the routed layout or the stack bias's own bench. Each row is the worst over tt, ss_cold, ss_hot, ff_cold and ff_hot unless it names one. The datasheet (`doc/datasheet.rst`) has every row at every corner.
+All figures come from the sign-off run of `.ci/run` in a fresh clone of commit 413e5cd on 2026-12-21, which runs `signoff run signoff/watlift_core.toml` (SIGNOFF PASS) and `signoff run signoff/watlift.toml` (SIGNOFF OPEN, every miss in the pending list, four planted faults caught). Every transistor bench simulates the core from its extracted layout (Magic, capacitance only) at all five corners and in both mismatch runs, and the kit cells of the sequencer, the off-path buf_8 and the bench's inv_1 from the kit's layouts extracted the same way. The driver's inverter, the bias divider, the stack bias and the load switch stay schematic, so signoff labels each row "on the schematic" and lists those blocks in its notes. The source column says which figures come from the model, the RTL, the routed layout or the stack bias's own bench. Each row is the worst over tt, ss_cold, ss_hot, ff_cold and ff_hot unless it names one. The datasheet (`doc/datasheet.rst`) has every row at every corner.
 
 | Row | Limit | tt | Worst | Source | Status |
 |---|---|---|---|---|---|
@@ -117,11 +117,11 @@ The model bench, at each corner of the same run (model figures, against the extr
 
 | Corner | Model rise, fall | Extracted rise, fall | Error | Jitter (estimate) | k on q, qb |
 |---|---|---|---|---|---|
-| tt | 0.622, 0.679 ns | 0.631, 0.695 ns | 2.3 % | 2.6 ps | 0.742, 0.720 |
-| ss_cold | 1.078, 1.157 ns | 1.101, 1.181 ns | 2.1 % | 2.3 ps | 0.714, 0.697 |
-| ss_hot | 0.857, 0.911 ns | 0.876, 0.944 ns | 3.5 % | 4.4 ps | 0.758, 0.740 |
-| ff_cold | 0.449, 0.529 ns | 0.452, 0.536 ns | 1.2 % | 1.5 ps | 0.760, 0.746 |
-| ff_hot | 0.526, 0.549 ns | 0.534, 0.560 ns | 2.0 % | 1.0 ps | 0.707, 0.693 |
+| tt | 0.624, 0.684 ns | 0.634, 0.704 ns | 2.8 % | 1.1 ps | 0.742, 0.720 |
+| ss_cold | 1.082, 1.178 ns | 1.114, 1.222 ns | 3.6 % | 2.7 ps | 0.714, 0.697 |
+| ss_hot | 0.859, 0.918 ns | 0.879, 0.959 ns | 4.3 % | 1.1 ps | 0.758, 0.740 |
+| ff_cold | 0.449, 0.532 ns | 0.453, 0.541 ns | 1.5 % | 1.1 ps | 0.760, 0.746 |
+| ff_hot | 0.527, 0.552 ns | 0.536, 0.567 ns | 2.6 % | 0.9 ps | 0.707, 0.693 |
 
 The jitter is an estimate from .noise at each stage's switching point, never from a transient noise run. `make bounce-sweep` (outside CI, the Bounce sweep note) sweeps VDD bounce amplitude and edge time on the model at every corner and compares one point with a transistor run at tt. The model carries the driver's filtered supplies as a low-pass of 3.1 to 4.4 ns; at tt with 200 mV and 0.25 ns edges it gives 13.4 mV on the latch node against 12.7 mV in the transistor run (make bounce-sweep of 2026-12-21, model and extracted core).
 
@@ -136,7 +136,7 @@ The specification's stress rows miss only in the VDD-domain kit cells. A node in
 
 `make crossings` ran function, edges, ramp_1us, disturb and coupling at ten corner crossings with `signoff sim`, on the extracted core and the routed sequencer (the Corner crossings note, written from signoff's own output). Every function, delay, distortion, ramp, disturbance, coupling, tap-drift and drop row is met there. The specification's stress rows miss in kit cells, worst 2.47 V in disturb at ss with VDD 1.98 V and -40 C. The switch and stack rows miss at two crossings: 2.23 V on P4 at turn-on at ss with VDD 1.98 V and -40 C, and a steady margin of -0.032 V on P1 after the 20 ns pulse at ff and 125 C with the passives high. Both are in the pending list.
 
-The last CI run took 6.2 minutes of wall time on 8 cores, of which the sequencer's flow takes about 1.5 minutes.
+The last CI run took 18.4 minutes of wall time on 8 cores shared with other ngspice runs (6.2 minutes on idle cores before), of which the sequencer's flow takes about 1.5 minutes.
 
 ## Tools
 
