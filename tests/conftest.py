@@ -54,3 +54,22 @@ def parse_figures():
                 found[name] = float(value)
         return found
     return parse
+
+
+SWITCH_SUBCIRCUIT = """.subckt load_switch gate g2 g3 g4 vh_load out n1 n2 n3
+xp1 n1 gate vh_load vh_load sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xp2 n2 g2 n1 n1 sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xp3 n3 g3 n2 n2 sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xp4 out g4 n3 n3 sky130_fd_pr__pfet_01v8 w=1 l=0.15
+.ends load_switch
+"""
+
+
+@pytest.fixture
+def stack_netlist():
+    """A stack bench's run.sp with the four-device switch and a one-device stack bias whose
+    instance line and body the test gives."""
+    def netlist(title, stack_instance, stack_subcircuit):
+        return (f"* {title}\nxload gate g2 g3 g4 vh_load out n1 n2 n3 load_switch\n{stack_instance}\n"
+                f"{SWITCH_SUBCIRCUIT}{stack_subcircuit}.end\n")
+    return netlist

@@ -9,19 +9,10 @@ US = 1e-6
 VDD, VDD3, VH = 1.8, 5.4, 7.2
 EDGE = 0.2 * NS
 
-RUN_SP = """* stack bench check
-xload gate g2 g3 g4 vh_load out n1 n2 n3 load_switch
-xstack vdd3 g2 stack_bias
-.subckt load_switch gate g2 g3 g4 vh_load out n1 n2 n3
-xp1 n1 gate vh_load vh_load sky130_fd_pr__pfet_01v8 w=1 l=0.15
-xp2 n2 g2 n1 n1 sky130_fd_pr__pfet_01v8 w=1 l=0.15
-xp3 n3 g3 n2 n2 sky130_fd_pr__pfet_01v8 w=1 l=0.15
-xp4 out g4 n3 n3 sky130_fd_pr__pfet_01v8 w=1 l=0.15
-.ends load_switch
-.subckt stack_bias vdd3 g2
+STACK_INSTANCE = "xstack vdd3 g2 stack_bias"
+STACK_SUBCIRCUIT = """.subckt stack_bias vdd3 g2
 xmn g2 vdd3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
 .ends stack_bias
-.end
 """
 
 # Turn-on and turn-off instants of the fast edges: one pair, the burst, 1 MHz.
@@ -81,8 +72,8 @@ def bench_waves(pulses=PULSES, slow_low=VDD3):
 
 
 @pytest.fixture
-def corner(tmp_path):
-    (tmp_path / "run.sp").write_text(RUN_SP)
+def corner(tmp_path, stack_netlist):
+    (tmp_path / "run.sp").write_text(stack_netlist("stack bench check", STACK_INSTANCE, STACK_SUBCIRCUIT))
     return Corner({"SIGNOFF_VDD": str(VDD), "SIGNOFF_VDD3": str(VDD3), "SIGNOFF_VH": str(VH),
                    "SIGNOFF_DIR": str(tmp_path)})
 

@@ -11,19 +11,10 @@ EDGE = 0.2 * NS
 OUT_ON = VH - 0.1
 END = 11.22 * US
 
-RUN_SP = """* stack cload bench check
-xload gate g2 g3 g4 vh_load out n1 n2 n3 load_switch
-xstack g3 g4 stack_bias
-.subckt load_switch gate g2 g3 g4 vh_load out n1 n2 n3
-xp1 n1 gate vh_load vh_load sky130_fd_pr__pfet_01v8 w=1 l=0.15
-xp2 n2 g2 n1 n1 sky130_fd_pr__pfet_01v8 w=1 l=0.15
-xp3 n3 g3 n2 n2 sky130_fd_pr__pfet_01v8 w=1 l=0.15
-xp4 out g4 n3 n3 sky130_fd_pr__pfet_01v8 w=1 l=0.15
-.ends load_switch
-.subckt stack_bias g3 g4
+STACK_INSTANCE = "xstack g3 g4 stack_bias"
+STACK_SUBCIRCUIT = """.subckt stack_bias g3 g4
 xmn g4 g3 g4 g4 sky130_fd_pr__nfet_01v8 w=1 l=0.15
 .ends stack_bias
-.end
 """
 
 # Turn-on and turn-off instants: a long pulse, 20 ns, 200 ns and a second long pulse.
@@ -96,8 +87,8 @@ def bench_waves(pulses=PULSES, **out_options):
 
 
 @pytest.fixture
-def corner(tmp_path):
-    (tmp_path / "run.sp").write_text(RUN_SP)
+def corner(tmp_path, stack_netlist):
+    (tmp_path / "run.sp").write_text(stack_netlist("stack cload bench check", STACK_INSTANCE, STACK_SUBCIRCUIT))
     return Corner({"SIGNOFF_VDD": str(VDD), "SIGNOFF_VDD3": str(VDD3), "SIGNOFF_VH": str(VH),
                    "SIGNOFF_DIR": str(tmp_path)})
 
@@ -192,7 +183,8 @@ def test_a_missing_rail_fails(corner, write_raw):
         stack_cload(raw, corner)
 
 
-def test_a_missing_switch_device_fails(corner, write_raw, tmp_path):
-    (tmp_path / "run.sp").write_text(RUN_SP.replace("xp4 out g4 n3 n3", "xq4 out g4 n3 n3"))
+def test_a_missing_switch_device_fails(corner, write_raw, tmp_path, stack_netlist):
+    netlist = stack_netlist("stack cload bench check", STACK_INSTANCE, STACK_SUBCIRCUIT)
+    (tmp_path / "run.sp").write_text(netlist.replace("xp4 out g4 n3 n3", "xq4 out g4 n3 n3"))
     with pytest.raises(MeasureError, match="xp4"):
         stack_cload(bench_raw(write_raw), corner)
