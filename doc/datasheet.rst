@@ -178,7 +178,7 @@ Unmet figures
 - Corner crossings. At ss with VDD 1.98 V and -40 C, P4 takes 2.23 V at turn-on, and at ff and 125 C with the passives high P1's steady margin is -0.032 V after a 20 ns pulse (the corner crossings note).
 - Delay stretch rows. 1.22 ns at ss_cold against the 0.6 ns stretch goal, with the larger switch gate and the filtered driver supplies. The 1.5 ns row is met.
 
-- Capacitive load on out. With 100 pF beside the 5 mA load the stack bench puts up to 5.90 V on P4 (ff_cold) at turn-on and leaves P4's gate-drain at 4.4 V after a short pulse, so the four capacitive-load rows miss at every corner. Six gate laws that share VH less ``out`` among the devices are recorded in the design failures note. The best of them holds every pair within 1.9 V at a 100 pF turn-off and reaches 2.35 to 2.8 V at turn-on at tt, in scratch runs of the block. The sweep below is from the shipped stack bias.
+- Capacitive load on out. With 100 pF beside the 5 mA load the stack bench puts up to 5.90 V on P4 (ff_cold) at turn-on and leaves P4's gate-drain at 4.4 V after a short pulse, so the four capacitive-load rows miss at every corner. Seven gate laws that share VH less ``out`` among the devices are recorded in the design failures note. In scratch runs of the block the best of them keeps every switch device within 2.13 V at 0 and 100 pF at all five corners, but puts stack-bias devices at up to 2.37 V, misses the settled margin by up to 0.21 V and stresses its kick MIMs past 2 x VDD. The sweep below is from the shipped stack bias.
 
 .. figure:: datasheet_cload.png
    :width: 70%

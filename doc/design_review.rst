@@ -202,7 +202,9 @@ stack bias with a capacitor on out.
      - Not fixed. Gate laws that share VH less out among the four devices (each middle gate on
        the lower of its drain and VDD3) were built and hold every pair within 1.9 V at a 100 pF
        turn-off, but the state reaches the lower devices 0.15 to 0.6 ns after P1 conducts and the
-       turn-on still peaks at 2.35 to 2.8 V. The attempts and the analysis are in the design
+       turn-on still peaks at 2.35 to 2.8 V. Parallel MIM kick chains win that race (the switch
+       within 2.13 V at every corner in scratch runs) but put the stack-bias devices at up to
+       2.37 V and the kick MIMs past 2 x VDD. The attempts and the analysis are in the design
        failures note. The switch is specified with no capacitance on out beyond its own.
      - switch_cload_peak, switch_cload_steady, stack_bias_cload_peak and stack_bias_cload_steady
        (the stack_cload bench, 100 pF, every corner), pending, and ``make cload-sweep`` (0 to

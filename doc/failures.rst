@@ -471,6 +471,15 @@ Stacked switch with a capacitive load on out
   6. Attempt 4 with an lvt input stage, so that the stack bias switches with P1 rather than
      after it: no change (on 2.57 to 2.79 V).
 
+  7. Attempt 4 with the state carried into every domain at once by two chains of series MIM
+     kicks from inverters on the switch gate, one for set and one for reset, each tap ending on
+     a resistor to its domain's floor, and a kicked latch in each domain that drives the pull
+     devices: at 0 and 100 pF and all five corners every switch device stays within 1.75 to
+     2.13 V at the fast edges, but stack-bias devices reach 2.24 to 2.37 V at ff_cold and
+     ff_hot, the settled margins are -0.03 to -0.21 V, the kick MIMs see up to 6.2 V across
+     them (beyond 2 x VDD), and two variants with other leaker sizes lost the lowest domain's
+     state at ss_cold (6.2 V on P4).
+
 - Analysis: the shared laws work once every middle domain holds its state (attempt 4 keeps
   every pair within 1.9 V at a 100 pF turn-off), so the limit is the turn-on race. With out
   held by the load, n1 rises at about 5 V/ns as soon as P1 conducts, and the equalising MIMs
@@ -479,3 +488,8 @@ Stacked switch with a capacitive load on out
   about 0.1 ns of that rise. The only input of the stack bias is the switch gate, whose edge
   is also P1's, and every way of carrying it into the lower domains found here (a buffered kick,
   a ripple through the domains, a current-mode set) takes 0.15 to 0.6 ns.
+  Parallel kick chains (attempt 7) win that race, so the fast switch peaks fall within 2.2 V,
+  but each chain's MIMs must hold the whole 3 x VDD of the stack between the switch gate's
+  domain and the lowest domain, and the kicked latches sit close to their own limit. A law of
+  this kind needs MIM chains split to 2 x VDD per capacitor and a second review of the
+  stack-bias devices before it can replace the present stack bias, so the rows stay pending.

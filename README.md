@@ -42,7 +42,7 @@ With the switch on, each middle gate sits at VDD3, so every device of the switch
 - Turning on, a small inverter of `gate` (gate_nb, from VH) pulls g2 to VDD3, and g3 and g4 are passed VDD3 from the gate above by NMOS devices whose gates are their own sources, so each middle gate falls only as its source rises. The equalising MIMs make the inner nodes rise together with P1's edge.
 - Turning off, an NMOS gated by `gate` itself lifts g2 towards n1 within about 0.2 ns, and 1 pF MIMs from g2 to g3 and g3 to g4 carry the lift down the stack. A second inverter (gate_n), supplied from n1 so that it never leads the switch nodes, finishes the lift of g2 and g3, and NMOS ties gated by the gate above finish g3 and g4. Every device then stops within about 0.3 ns, and the MIMs divide the fall of `out`.
 
-The law holds the switch within its rating only while `out` follows n3 at once, which a resistive load allows. With a capacitor on `out` the middle gates reach VDD3 before the load has charged, and P4 then holds VH less `out`. `benches/stack_cload.spice` runs the block with 100 pF beside the 5 mA load, and its four rows (switch and stack bias, peak and settled margin) miss at every corner, up to 5.90 V on P4 at ff_cold. `make cload-sweep` runs the same bench from 0 to 1 nF at tt, ss_cold and ff_cold (the Capacitive load sweep note, `doc/datasheet_cload.png`), and every corner is over 2.2 V from 1 pF on. The switch is therefore specified with no capacitance on `out` beyond its own. The design failures note (section Stacked switch with a capacitive load on out) records six gate laws that share VH less `out` among the four devices, with the best turn-on at 2.35 to 2.8 V at tt in scratch runs, and why none is in the design.
+The law holds the switch within its rating only while `out` follows n3 at once, which a resistive load allows. With a capacitor on `out` the middle gates reach VDD3 before the load has charged, and P4 then holds VH less `out`. `benches/stack_cload.spice` runs the block with 100 pF beside the 5 mA load, and its four rows (switch and stack bias, peak and settled margin) miss at every corner, up to 5.90 V on P4 at ff_cold. `make cload-sweep` runs the same bench from 0 to 1 nF at tt, ss_cold and ff_cold (the Capacitive load sweep note, `doc/datasheet_cload.png`), and every corner is over 2.2 V from 1 pF on. The switch is therefore specified with no capacitance on `out` beyond its own. The design failures note (section Stacked switch with a capacitive load on out) records seven gate laws that share VH less `out` among the four devices, and why none is in the design. The best keeps every switch device within 2.13 V at 0 and 100 pF at all five corners in scratch runs of the block, but puts stack-bias devices at up to 2.37 V, misses the settled margin by up to 0.21 V and stresses its kick MIMs past 2 x VDD.
 
 The stack bias is simulated from its schematic with junction areas and estimated wire loads. `benches/stack.spice` runs it as a block with the divider, the switch and its 5 mA load, and prints every pair of every switch and stack-bias device. The design failures note (section Stack bias of the switch's middle gates) records the nine attempts and the block run at every corner.
 
