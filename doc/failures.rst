@@ -478,7 +478,11 @@ Stacked switch with a capacitive load on out
      2.13 V at the fast edges, but stack-bias devices reach 2.24 to 2.37 V at ff_cold and
      ff_hot, the settled margins are -0.03 to -0.21 V, the kick MIMs see up to 6.2 V across
      them (beyond 2 x VDD), and two variants with other leaker sizes lost the lowest domain's
-     state at ss_cold (6.2 V on P4).
+     state at ss_cold (6.2 V on P4). With the switch on at ff_hot the wide kick drivers leak
+     20 uA from VDD3, against the 10 uA row. Splitting the three overstressed kick MIMs into
+     series pairs keeps every MIM within 2 x VDD, but at tt, ss_cold and ff_cold it raises the
+     switch to 2.30 V (ss_cold, 100 pF), the stack bias to 2.60 V and the settled margin to
+     -0.58 V.
 
 - Analysis: the shared laws work once every middle domain holds its state (attempt 4 keeps
   every pair within 1.9 V at a 100 pF turn-off), so the limit is the turn-on race. With out
@@ -490,6 +494,8 @@ Stacked switch with a capacitive load on out
   a ripple through the domains, a current-mode set) takes 0.15 to 0.6 ns.
   Parallel kick chains (attempt 7) win that race, so the fast switch peaks fall within 2.2 V,
   but each chain's MIMs must hold the whole 3 x VDD of the stack between the switch gate's
-  domain and the lowest domain, and the kicked latches sit close to their own limit. A law of
-  this kind needs MIM chains split to 2 x VDD per capacitor and a second review of the
-  stack-bias devices before it can replace the present stack bias, so the rows stay pending.
+  domain and the lowest domain, and the kicked latches sit close to their own limit. Each
+  domain's rails move by up to 5.4 V within about a nanosecond at 0 pF, so a coupled trigger
+  that fires in time at ss_cold overstresses its own devices at ff, and the sizes that cleared
+  ff broke ss_cold. Splitting the MIMs to 2 x VDD each weakens the kicks by the same token.
+  The rows stay pending.
