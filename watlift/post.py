@@ -516,11 +516,11 @@ CLOAD_EDGES = (("first", 2), ("short", 2), ("medium", 2), ("second", 2))
 def resting_windows(raw, corner, spans, start):
     """Settled windows of the switch: from 50 ns after each gate edge and from out's arrival
     within 0.1 x VDD of its rail (vh_load when on, 0 when off), to the next gate edge."""
-    time, out = raw.time, raw.node("out")
+    time, out, gate, vh_load = raw.time, raw.node("out"), raw.node("gate"), raw.node("vh_load")
     windows = []
     for first, last in settled_windows(spans, start, time[-1], SETTLE, 5 * NS):
-        switch_on = value_at(time, raw.node("gate"), first) < corner.gate_level
-        rail = raw.node("vh_load") if switch_on else 0.0
+        switch_on = value_at(time, gate, first) < corner.gate_level
+        rail = vh_load if switch_on else 0.0
         arrival = settle_time(time, out, rail, 0.1 * corner.vdd, first, last)
         if arrival is not None and arrival < last:
             windows.append((arrival, last))

@@ -5,7 +5,7 @@
 * The drive pins sit at their off-state levels, so that the decaps carry their working bias.
 vvdd vdd 0 dc {vdd} ac 1
 vdoff doff 0 {vdd}
-rdoff doff drive_off 1g
+rdoff doff drive_off 1g $ sets drive_off at VDD for the operating point and leaves it free in the AC run
 xdrv drive_off drive_on vdd 0 vdd_buffer watlift_driver
 
 .control

@@ -152,8 +152,6 @@ def _ramp_response(t, tau, supply_tau):
     """Latch-node response to a unit-slope ramp from t = 0 that reaches the drive node through
     a low-pass of supply_tau and the latch node through the hold's high-pass of tau."""
     t = np.maximum(t, 0.0)
-    if supply_tau == 0:
-        return tau * (1 - np.exp(-t / tau))
     if math.isclose(supply_tau, tau, rel_tol=1e-6):
         supply_tau = tau * (1 + 1e-6)
     return tau * (1 - (supply_tau * np.exp(-t / supply_tau) - tau * np.exp(-t / tau)) / (supply_tau - tau))
