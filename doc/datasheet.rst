@@ -108,7 +108,7 @@ Results
 
 .. include:: datasheet_results.rst
 
-The table above is the sign-off run of ``.ci/run`` in a fresh clone of commit 413e5cd on 2026-12-21 (``signoff run signoff/watlift.toml``), written into this folder by ``make datasheet``. Every transistor bench simulates the core from its extracted layout (Magic, capacitance only) and the kit cells of the sequencer, the off-path buffer and the bench's inv_1 from the kit's layouts extracted the same way. The driver's inverter, the bias divider, the stack bias and the load switch stay schematic, with junction areas and estimated wire loads. The source column says "extracted core" for those figures, and "schematic block" for the stack bias's own bench, which has no core. Mismatch rows give the worst of their samples under tt. The rows after the specification's are the project's own. The stack rows hold the core, the bias, the stack bias, switch P1 and P2's gate pairs to the specification's stress limits, and the switch rows hold every pair of P1 to P4 to them.
+The table above is the sign-off run of ``.ci/run`` in a fresh clone of commit c01ad74 on 2026-12-21 (``signoff run signoff/watlift.toml``), written into this folder by ``make datasheet``. Every transistor bench simulates the core from its extracted layout (Magic, capacitance only) and the kit cells of the sequencer, the off-path buffer and the bench's inv_1 from the kit's layouts extracted the same way. The driver's inverter, the bias divider, the stack bias and the load switch stay schematic, with junction areas and estimated wire loads. The source column says "extracted core" for those figures, and "schematic block" for the stack bias's own bench, which has no core. Mismatch rows give the worst of their samples under tt. The rows after the specification's are the project's own. The stack rows hold the core, the bias, the stack bias, switch P1 and P2's gate pairs to the specification's stress limits, and the switch rows hold every pair of P1 to P4 to them.
 
 The drawn core measures 61.3 um x 82.4 um (5050 um2), and the routed sequencer 45 um x 45 um. Figures that no row names, from the same run:
 

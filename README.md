@@ -52,7 +52,7 @@ The core is drawn by one Magic script on the kit's device generators (`make layo
 
 ## Results
 
-All figures come from the sign-off run of `.ci/run` in a fresh clone of commit 413e5cd on 2026-12-21, which runs `signoff run signoff/watlift_core.toml` (SIGNOFF PASS) and `signoff run signoff/watlift.toml` (SIGNOFF OPEN, every miss in the pending list, four planted faults caught). Every transistor bench simulates the core from its extracted layout (Magic, capacitance only) at all five corners and in both mismatch runs, and the kit cells of the sequencer, the off-path buf_8 and the bench's inv_1 from the kit's layouts extracted the same way. The driver's inverter, the bias divider, the stack bias and the load switch stay schematic, so signoff labels each row "on the schematic" and lists those blocks in its notes. The source column says which figures come from the model, the RTL, the routed layout or the stack bias's own bench. Each row is the worst over tt, ss_cold, ss_hot, ff_cold and ff_hot unless it names one. The datasheet (`doc/datasheet.rst`) has every row at every corner.
+All figures come from the sign-off run of `.ci/run` in a fresh clone of commit c01ad74 on 2026-12-21, which runs `signoff run signoff/watlift_core.toml` (SIGNOFF PASS) and `signoff run signoff/watlift.toml` (SIGNOFF OPEN, every miss in the pending list, four planted faults caught). Every transistor bench simulates the core from its extracted layout (Magic, capacitance only) at all five corners and in both mismatch runs, and the kit cells of the sequencer, the off-path buf_8 and the bench's inv_1 from the kit's layouts extracted the same way. The driver's inverter, the bias divider, the stack bias and the load switch stay schematic, so signoff labels each row "on the schematic" and lists those blocks in its notes. The source column says which figures come from the model, the RTL, the routed layout or the stack bias's own bench. Each row is the worst over tt, ss_cold, ss_hot, ff_cold and ff_hot unless it names one. The datasheet (`doc/datasheet.rst`) has every row at every corner.
 
 | Row | Limit | tt | Worst | Source | Status |
 |---|---|---|---|---|---|
@@ -136,7 +136,7 @@ The specification's stress rows miss only in the VDD-domain kit cells. A node in
 
 `make crossings` ran function, edges, ramp_1us, disturb and coupling at ten corner crossings with `signoff sim`, on the extracted core and the routed sequencer (the Corner crossings note, written from signoff's own output). Every function, delay, distortion, ramp, disturbance, coupling, tap-drift and drop row is met there. The specification's stress rows miss in kit cells, worst 2.47 V in disturb at ss with VDD 1.98 V and -40 C. The switch and stack rows miss at two crossings: 2.23 V on P4 at turn-on at ss with VDD 1.98 V and -40 C, and a steady margin of -0.032 V on P1 after the 20 ns pulse at ff and 125 C with the passives high. Both are in the pending list.
 
-The last CI run took 18.4 minutes of wall time on 8 cores shared with other ngspice runs (6.2 minutes on idle cores before), of which the sequencer's flow takes about 1.5 minutes.
+The last CI run took 11.5 minutes of wall time on 8 cores, of which the sequencer's flow takes about 1.5 minutes.
 
 ## Tools
 
