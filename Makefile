@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 export TMPDIR := /tmp
 
-.PHONY: all sequencer tables layout layout-png crossings cload-sweep flop-study bounce-sweep logic flow-check datasheet test check main clean
+.PHONY: all sequencer tables layout layout-png crossings crossings5 cload-sweep flop-study bounce-sweep logic flow-check datasheet test check main clean
 
 all: sequencer tables layout
 
@@ -28,16 +28,23 @@ build/sequencer.spice: $(FLOW_RESULTS)/6_final.odb flow/sequencer/netlist.tcl fl
 	$(PYTHON) flow/sequencer/subckt.py build/sequencer/sequencer.cdl $@
 
 # CORE LAYOUT
-layout: build/layout/watlift_core.gds
+layout: build/layout/watlift_core.gds build/layout/watlift5_core.gds
 
 build/layout/watlift_core.gds: layout/watlift_core.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/layout/watlift_core.tcl < /dev/null > magic.log 2>&1 || { tail -30 magic.log; exit 1; }
 	test -s $@
 
+# The 5 x VDD entry sources the 4 x VDD script with its own MIM side and port names.
+build/layout/watlift5_core.gds: layout/watlift5_core.tcl layout/watlift_core.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/layout/watlift5_core.tcl < /dev/null > magic5.log 2>&1 || { tail -30 magic5.log; exit 1; }
+	test -s $@
+
 # KLayout's own Python renders the plot with the kit's layer colours.
-layout-png: build/layout/watlift_core.gds
-	$(PYTHON_EXE) layout/plot.py $< doc/core_layout.png
+layout-png: build/layout/watlift_core.gds build/layout/watlift5_core.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/watlift_core.gds doc/core_layout.png
+	$(PYTHON_EXE) layout/plot.py build/layout/watlift5_core.gds doc/core5_layout.png
 
 # SIZING TABLES
 tables:
@@ -65,6 +72,17 @@ crossings: sequencer layout
 	cat build/crossings.log; \
 	$(PYTHON) -m watlift.crossing_note benches/crossings.toml build/crossings build/crossings.log doc/crossings.rst \
 		--command "$(CROSSINGS_SIM)" --status $$status && exit $$status
+
+# The 5 x VDD mode at the same crossings, through benches/crossings5.toml. Writes
+# doc/crossings5.rst.
+CROSSINGS5_SIM := $(SIGNOFF) sim benches/crossings5.toml function edges ramp_1us disturb coupling --corner $(CROSSINGS) --samples 0 -j $(CROSSINGS_JOBS) --out build/crossings5
+
+crossings5: sequencer layout
+	status=0; \
+	$(CROSSINGS5_SIM) > build/crossings5.log || status=$$?; \
+	cat build/crossings5.log; \
+	$(PYTHON) -m watlift.crossing_note benches/crossings5.toml build/crossings5 build/crossings5.log doc/crossings5.rst \
+		--command "$(CROSSINGS5_SIM)" --status $$status --mode 5 && exit $$status
 
 # The stack bench with a capacitor on out, from 0 to 1 nF at tt, ss_cold and ff_cold. Writes
 # doc/cload_sweep.rst, doc/datasheet_cload.png and build/cload_sweep/cload_sweep.csv, failed runs
@@ -110,6 +128,8 @@ check: test all
 	git diff --exit-code -- doc/sizing_tables.rst
 	$(SIGNOFF) run signoff/watlift_core.toml
 	$(SIGNOFF) run signoff/watlift.toml
+	$(SIGNOFF) run signoff/watlift5_core.toml
+	$(SIGNOFF) run signoff/watlift5.toml
 
 clean:
 	rm -rf build

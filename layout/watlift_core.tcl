@@ -1,6 +1,15 @@
+# ENTRY SETTINGS
+# The 5 x VDD entry sets these before it sources this file.
+if {![info exists cellName]} {set cellName watlift_core}
+if {![info exists capSide]} {set capSide 7.6}   ;# Ca and Cb
+if {![info exists rmidLeg]} {set rmidLeg 26.4}   ;# one of Rmid's eight legs
+if {![info exists portName]} {
+    array set portName {drive_on drive_on drive_off drive_off tap2 tap2 vdd3 vdd3}
+}
+
 # A stale .mag here would be loaded in place of a fresh cell, without its generated subcells.
-file delete -force watlift_core.mag
-load watlift_core
+file delete -force $cellName.mag
+load $cellName
 units microns
 drc off
 
@@ -173,36 +182,43 @@ via 1 3 -8.5 -17.46 1.0
 vwire metal3 -8.5 -17.96 8.9 1.0
 via 1 3 8.5 -4.0 1.0
 pin vh metal1 0 8.4
-pin vdd3 metal1 -6.0 -3.9
+pin $portName(vdd3) metal1 -6.0 -3.9
 
 # COUPLING PATHS
 # The two sides are mirror images. Cb's top plate faces the latch and Ca's bottom plate
 # contact, the generator's metal4 strip, faces it too. Cb's strip at the outer edge is the
 # middle node, which Ca's top plate reaches in metal4.
-set capX 16.7
-set stripX {4.23 4.71}   ;# bottom plate strip off a 7.6 um MIM's centre
+# Each MIM grows outwards and upwards from a fixed inner edge and a fixed Cb lower edge,
+# so the latch side and Rmid's contacts stay where they are for any side.
+set half [expr {$capSide / 2.0}]
+set capX [expr {$half + 12.9}]
+set cbY [expr {$half - 2.25}]
+set caY [expr {$cbY + $capSide + 2.4}]
+set stripX [list [expr {$half + 0.43}] [expr {$half + 0.91}]]   ;# bottom plate strip off the MIM's centre
+set rmidX [expr {$capX + $half + 6.3}]
+set rmidY [expr {$rmidLeg / 2.0 - 2.2}]   ;# snake ends held at their contacts
 
 proc path {side} {
-    global track stackX capX stripX
+    global track stackX capSide half capX cbY caY stripX rmidX rmidY rmidLeg portName
     set x [expr {$capX * $side}]
     set node [expr {$side < 0 ? "qb" : "q"}]
     set end [expr {$side < 0 ? "on" : "off"}]
-    device xcb$end cap_mim_m3_1 $x 1.55 [expr {$side < 0}] w 7.6 l 7.6
-    device xca$end cap_mim_m3_1 $x 11.55 [expr {$side > 0}] w 7.6 l 7.6
+    device xcb$end cap_mim_m3_1 $x $cbY [expr {$side < 0}] w $capSide l $capSide
+    device xca$end cap_mim_m3_1 $x $caY [expr {$side > 0}] w $capSide l $capSide
 
     via 2 4 [expr {$stackX * $side}] $track($node)
-    hwire metal4 [expr {$stackX * $side}] [expr {($capX - 4.1) * $side}] $track($node) 0.5
+    hwire metal4 [expr {$stackX * $side}] [expr {($capX - $half - 0.3) * $side}] $track($node) 0.5
 
     # middle node
     lassign $stripX near far
-    rect metal4 [expr {($capX + $near) * $side}] 5.0 [expr {($capX + $far) * $side}] 8.5
-    tag mid_$end metal4 [expr {($capX + $near + 0.24) * $side}] 6.5
-    rect metal4 [expr {($capX - $near) * $side}] 10.5 [expr {($capX - $far) * $side}] 12.6
-    pin drive_$end metal4 [expr {($capX - $near - 0.24) * $side}] 11.55
+    rect metal4 [expr {($capX + $near) * $side}] [expr {$cbY + $half - 0.35}] [expr {($capX + $far) * $side}] [expr {$caY - $half + 0.75}]
+    tag mid_$end metal4 [expr {($capX + $near + 0.24) * $side}] [expr {$cbY + $half + 1.15}]
+    rect metal4 [expr {($capX - $near) * $side}] [expr {$caY - 1.05}] [expr {($capX - $far) * $side}] [expr {$caY + 1.05}]
+    pin $portName(drive_$end) metal4 [expr {($capX - $near - 0.24) * $side}] $caY
 
     # Rmid, both snake ends at the bottom
-    set rx [expr {($capX + 10.1) * $side}]
-    device xrmid$end res_high_po_0p35 $rx 11.0 [expr {$side > 0}] l 26.4 nx 8 snake 1 viagb 100
+    set rx [expr {$rmidX * $side}]
+    device xrmid$end res_high_po_0p35 $rx $rmidY [expr {$side > 0}] l $rmidLeg nx 8 snake 1 viagb 100
     foreach offset {-2.905 2.905} {
         set tx [expr {$rx + $offset}]
         rect metal1 [expr {$tx - 0.175}] -2.15 [expr {$tx + 0.175}] -0.09
@@ -219,10 +235,10 @@ proc path {side} {
 }
 path -1
 path 1
-hwire metal2 -26.8 26.8 -21.0 0.4
-hwire metal2 -29.705 29.705 -22.0 0.4
+hwire metal2 [expr {-$rmidX}] $rmidX -21.0 0.4
+hwire metal2 [expr {-$rmidX - 2.905}] [expr {$rmidX + 2.905}] -22.0 0.4
 pin vss metal2 0 -21.0
-pin tap2 metal2 0 -22.0
+pin $portName(tap2) metal2 0 -22.0
 
 # DECOUPLING
 # The gate straps rise to the MIM's bottom plate beyond its edge, as via2 may not sit
@@ -256,6 +272,6 @@ pin gate metal2 $gateX -11.5
 via 1 3 13.0 -17.46 1.0
 rect metal3 12.5 -17.96 13.5 -16.5
 
-save watlift_core
-gds write watlift_core
+save $cellName
+gds write $cellName
 quit -noprompt

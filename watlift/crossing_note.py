@@ -150,7 +150,14 @@ def listing(words):
     return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
 
 
-def document(configuration, output, values_path, command, day, status, root=ROOT):
+# Title, latch rails and make target of each mode's note.
+MODES = {
+    "4": ("Corner crossings", "VDD3 and VH at three and four times VDD", "make crossings"),
+    "5": ("Corner crossings of the 5 x VDD mode", "VDD4 and VH at four and five times VDD", "make crossings5"),
+}
+
+
+def document(configuration, output, values_path, command, day, status, root=ROOT, mode="4"):
     corners, settings = read_configuration(configuration, root)
     runs, rows, netlists = read_output(output, {bench_of(row) for row in settings.values()})
     values, units = read_values(values_path)
@@ -175,13 +182,14 @@ def document(configuration, output, values_path, command, day, status, root=ROOT
     crossings = [corner for corner in corners if corner["name"] in ran]
     names = [corner["name"] for corner in crossings]
 
-    lines = [".. Written by make crossings from the output of signoff sim. Edit the writer, not this file.", ""]
-    lines += heading("Corner crossings", "=")
+    title, rails, target = MODES[mode]
+    lines = [f".. Written by {target} from the output of signoff sim. Edit the writer, not this file.", ""]
+    lines += heading(title, "=")
     lines += [
         "Watlift is signed off at five corners that pair slow devices with low supply and fast devices with "
         "high supply, with the passives at one end. The crossings below are the other combinations of process, "
-        "supply, temperature and passives that the specification's ranges allow, with VDD3 and VH at three and "
-        f"four times VDD. They are the corners of ``{configuration}``, which includes the sign-off "
+        f"supply, temperature and passives that the specification's ranges allow, with {rails}. "
+        f"They are the corners of ``{configuration}``, which includes the sign-off "
         "configuration. The sign-off command ran the shortest bench of each block "
         f"({listing(benches)}) once at each crossing, without mismatch, and judged every row of those "
         "benches there, with the crossings in place of each row's own corners. The verdicts and figures below "
@@ -230,13 +238,14 @@ def main(argv=None):
     parser.add_argument("note", type=Path)
     parser.add_argument("--command", required=True, help="the signoff sim command, for the note")
     parser.add_argument("--status", type=int, required=True, help="its exit status")
+    parser.add_argument("--mode", choices=sorted(MODES), default="4", help="the mode whose crossings ran")
     args = parser.parse_args(argv)
 
     try:
         if not args.log.is_file():
             raise NoteError(f"{args.log}: no output of signoff sim")
         text = document(args.configuration, args.log.read_text(), args.out / "spec" / "values.csv", args.command,
-                        date.fromtimestamp(args.log.stat().st_mtime), args.status)
+                        date.fromtimestamp(args.log.stat().st_mtime), args.status, mode=args.mode)
     except NoteError as error:
         print(f"crossing note: {error}", file=sys.stderr)
         return 2

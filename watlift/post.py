@@ -42,8 +42,26 @@ NS = 1e-9
 US = 1e-6
 SETTLE = 50 * NS
 RAIL_SETTLE = 0.5 * US
-SWITCH = ("xp1", "xp2", "xp3", "xp4")
-TAPS = ("tap1", "tap2", "tap3")
+
+
+class Mode:
+    """What differs between the 4 x VDD product and the 5 x VDD mode: the latch's lower rail,
+    the switch devices and the divider taps, tap k at k / (taps + 1) of VH."""
+
+    def __init__(self, name, low, switch, taps):
+        self.name, self.low, self.switch, self.taps = name, low, switch, taps
+
+    @property
+    def inner_taps(self):
+        """Each inner node of the switch with the tap it rests on when off: n1 on the top tap."""
+        return [(f"n{index + 1}", tap) for index, tap in enumerate(reversed(self.taps))]
+
+
+MODES = {
+    "4": Mode("4", "vdd3", ("xp1", "xp2", "xp3", "xp4"), ("tap1", "tap2", "tap3")),
+    "5": Mode("5", "vdd4", ("xp1", "xp2", "xp3", "xp4", "xp5"), ("tap1", "tap2", "tap3", "tap4")),
+}
+MODE = MODES["4"]
 
 # Covered devices: every transistor of the IP, the switch's top device whole, and the
 # gate-source, gate-drain and bulk voltages of its second device. The covered set is the one
@@ -52,10 +70,11 @@ LIMITED_PAIRS = ["gs", "gd", "bs"]
 
 
 class Corner:
-    def __init__(self, environment=os.environ):
+    def __init__(self, environment=os.environ, mode=None):
+        mode = mode or MODE
         try:
             self.vdd = float(environment["SIGNOFF_VDD"])
-            self.vdd3 = float(environment["SIGNOFF_VDD3"])
+            self.low = float(environment[f"SIGNOFF_{mode.low.upper()}"])
             self.vh = float(environment["SIGNOFF_VH"])
             self.folder = environment["SIGNOFF_DIR"]
         except KeyError as missing:
@@ -63,7 +82,7 @@ class Corner:
 
     @property
     def gate_level(self):
-        return (self.vdd3 + self.vh) / 2
+        return (self.low + self.vh) / 2
 
 
 # DEVICE SETS
@@ -74,13 +93,13 @@ def net(prefix, name):
 
 
 def pick_switch(devices, prefix):
-    """P1 to P4 of the load switch instance prefix, in that order."""
+    """The switch devices of the load switch instance prefix, P1 first."""
     switch = {device.name.rsplit(".", 1)[-1]: device for device in devices
               if device.name.startswith(f"{prefix}.")}
-    missing = set(SWITCH) - switch.keys()
+    missing = set(MODE.switch) - switch.keys()
     if missing:
         raise MeasureError(f"load switch {prefix} lacks {sorted(missing)}")
-    return [switch[name] for name in SWITCH]
+    return [switch[name] for name in MODE.switch]
 
 
 def switch_devices(folder, prefix):
@@ -88,18 +107,33 @@ def switch_devices(folder, prefix):
 
 
 def device_sets(folder, copies):
-    """Covered and load-only device lists of each bench copy (rig instance)."""
+    """Covered and load-only device lists of each bench copy (rig instance).
+
+    At 5 x VDD the covered set is every IP device but the sequencer's kit cells, which are the
+    same cells on the same VDD as at 4 x VDD and are judged there. The switch is held whole by
+    the switch figures, so no part of it is covered and nothing is load-only.
+    """
     covered, load = [], []
     for copy in copies:
         devices = flatten(folder, copy)
         ip = [device for device in devices if device.name.startswith(f"{copy}.xdut.")]
+        if MODE.name == "5":
+            ip = [device for device in ip if not device.name.startswith(f"{copy}.xdut.xseq.")]
         if not ip:
             raise MeasureError(f"no IP devices under {copy}.xdut")
         covered += ip
-        p1, p2, p3, p4 = pick_switch(devices, f"{copy}.xload")
-        covered += [p1, p2]
-        load += [p2, p3, p4]
+        switch = pick_switch(devices, f"{copy}.xload")
+        if MODE.name == "4":
+            covered += switch[:2]
+            load += switch[1:]
     return covered, load
+
+
+def limited_pairs(copies):
+    """Pairs of P2 that the 4 x VDD covered set holds; none at 5 x VDD."""
+    if MODE.name != "4":
+        return {}
+    return {f"{copy}.xload.xp2": LIMITED_PAIRS for copy in copies}
 
 
 def is_logic(name):
@@ -164,13 +198,11 @@ def switch_figures(raw, corner, copies, steady_windows=None):
 
 def stress_figures(raw, folder, copies, steady_windows, vdd):
     covered, load = device_sets(folder, copies)
-    limited = {name: LIMITED_PAIRS for name in (f"{copy}.xload.xp2" for copy in copies)}
+    limited = limited_pairs(copies)
     peaks = mos_stress(raw, covered, pairs=limited)
     steadies = mos_stress(raw, covered, windows=steady_windows, pairs=limited)
     peak, steady = worst_stress(peaks), worst_stress(steadies)
     domain_figures(peaks, steadies, vdd)
-    load_pairs = {name: ["ds"] for name in limited}
-    load_peak = worst_stress(mos_stress(raw, load, pairs=load_pairs))
     mim = worst_stress(mim_stress(raw, [d for d in covered if d.kind == "mim"]))
 
     print_figure("stress_peak_v", peak.value)
@@ -178,8 +210,11 @@ def stress_figures(raw, folder, copies, steady_windows, vdd):
     print_block_worst(peaks)
     print_figure("steady_margin_v", vdd + 0.1 - steady.value)
     print(f"worst steady: {describe(steady)}")
-    print_figure("load_stress_peak_v", load_peak.value)
-    print(f"worst load: {describe(load_peak)}")
+    if load:
+        load_pairs = {name: ["ds"] for name in limited}
+        load_peak = worst_stress(mos_stress(raw, load, pairs=load_pairs))
+        print_figure("load_stress_peak_v", load_peak.value)
+        print(f"worst load: {describe(load_peak)}")
     print_figure("mim_peak_v", mim.value)
 
 
@@ -202,9 +237,25 @@ def rail_end(raw, corner, prefix):
 
 
 def tap_errors(raw, prefix):
-    """Each tap less its share of VH (tap1 a quarter, tap3 three quarters)."""
+    """Each tap less its share of VH (at 4 x VDD tap1 a quarter, tap3 three quarters)."""
     vh = raw.node(net(prefix, "vh"))
-    return {tap: raw.node(net(prefix, tap)) - (index + 1) / 4 * vh for index, tap in enumerate(TAPS)}
+    share = len(MODE.taps) + 1
+    return {tap: raw.node(net(prefix, tap)) - (index + 1) / share * vh
+            for index, tap in enumerate(MODE.taps)}
+
+
+def worst_tap_error(raw, prefix, windows):
+    """Largest distance of a tap from its share of VH over the windows."""
+    if not windows:
+        raise MeasureError("no windows for the tap error")
+    errors = {}
+    for tap, error in tap_errors(raw, prefix).items():
+        for start, stop in windows:
+            if stop > start:
+                errors[(tap, start)] = float(np.max(np.abs(window(raw.time, error, start, stop)[1])))
+            else:
+                errors[(tap, start)] = abs(value_at(raw.time, error, start))
+    return worst_max_entry(errors)
 
 
 def print_drift(raw, prefix, name, before, after):
@@ -225,8 +276,8 @@ def switch_drop(raw, corner, prefix, start, stop, on_for):
 
 
 def rail_reference(raw, prefix, switch_on):
-    """The rail that gate sits on: VDD3 when the switch is on, VH when off."""
-    return raw.node(f"{prefix}.vdd3") if switch_on else raw.node(f"{prefix}.vh")
+    """The rail that gate sits on: the latch's lower rail when the switch is on, VH when off."""
+    return raw.node(f"{prefix}.{MODE.low}") if switch_on else raw.node(f"{prefix}.vh")
 
 
 # BENCHES
@@ -292,12 +343,12 @@ def coupled_steps(raw, corner, release):
     A rising input drops drive_off, which pushes q down, and then raises drive_on, which
     pushes qb up. A falling input does the opposite. The least-pushed node is the worst.
     """
-    time, vdd3 = raw.time, raw.node("xa.vdd3")
+    time, low = raw.time, raw.node(f"xa.{MODE.low}")
     ends = {"rise": 0.9 * corner.vdd, "fall": 0.1 * corner.vdd}
     sides = (("q", "drive_off", "fall", "rise"), ("q", "drive_off", "rise", "fall"),
              ("qb", "drive_on", "rise", "rise"), ("qb", "drive_on", "fall", "fall"))
     for node, drive, drive_edge, input_edge in sides:
-        level = raw.node(f"xa.xdut.xcore.{node}") - vdd3
+        level = raw.node(f"xa.xdut.xcore.{node}") - low
         values = values_at_crossings(time, raw.node(f"xa.xdut.{drive}"), ends[drive_edge],
                                      drive_edge, level, start=release)
         worst = worst_max(values) if drive_edge == "fall" else worst_min(values)
@@ -309,6 +360,7 @@ def ramp(raw, corner):
     steady = []
     worst_deviation = None
     follow = {}
+    releases = []
     for copy, level in (("xlow", "low"), ("xhigh", "high")):
         pg = raw.node(f"{copy}.pg")
         pg_rise = first_crossing(time, pg, corner.vdd / 2, "rise")
@@ -325,11 +377,22 @@ def ramp(raw, corner):
                                     0.1 * corner.vdd, end=time[-1])
 
         steady += quiet_windows(raw, corner, [copy], rail_end(raw, corner, copy) + RAIL_SETTLE)
+        release = first_crossing(time, raw.node(f"{copy}.ready"), corner.vdd / 2, "rise")
+        if release is None:
+            raise MeasureError(f"the sequencer of {copy} never released the input")
+        releases.append((copy, release))
 
     print_figure("gate_deviation_v", worst_deviation.value)
     print(f"worst gate deviation at {worst_deviation.time / US:.3f} us")
     print_figure("follow_low_us", follow["low"])
     print_figure("follow_high_us", follow["high"])
+    release_errors = {}
+    for copy, release in releases:
+        (tap, _), error = worst_tap_error(raw, copy, [(release, release)])
+        release_errors[f"{copy}.{tap}"] = error
+    tap, error = worst_max_entry(release_errors)
+    print_figure("tap_error_release_v", error)
+    print(f"worst of tap_error_release_v: {tap}")
     stress_figures(raw, corner.folder, ["xlow", "xhigh"], steady, corner.vdd)
     switch_figures(raw, corner, ["xlow", "xhigh"], steady)
     switch_drop(raw, corner, "xhigh", time[-1] - 100 * NS, time[-1], 1 * US)
@@ -346,7 +409,7 @@ def disturb(raw, corner):
     if len(bounces) != 6 or len(slews) != 4:
         raise MeasureError(f"expected 6 bounces and 4 slew edges, found {len(bounces)} and {len(slews)}")
 
-    midpoint = gate - (raw.node("xa.vdd3") + raw.node("xa.vh")) / 2
+    midpoint = gate - (raw.node(f"xa.{MODE.low}") + raw.node("xa.vh")) / 2
     event_windows, figures, edge_errors = [], {"bounce": [], "slew": []}, 0
     for kind, starts in (("bounce", bounces), ("slew", slews)):
         for start in starts:
@@ -367,16 +430,19 @@ def disturb(raw, corner):
     print_figure("slew_disturbance_v", worst_max(figures["slew"]))
     print_figure("false_toggles", false_toggles(time, midpoint, 0.0, event_windows))
     print_figure("bounce_edge_errors", edge_errors)
+    (tap, instant), error = worst_tap_error(raw, "xa", [(start, start + 50 * NS) for start in slews])
+    print_figure("tap_error_slew_v", error)
+    print(f"worst of tap_error_slew_v: {tap} in the slew from {instant / NS:.3f} ns")
 
-    covered, _ = device_sets(corner.folder, ["xa"])
-    limited = {"xa.xload.xp2": LIMITED_PAIRS}
-    peaks = mos_stress(raw, covered, pairs=limited)
-    peak = worst_stress(peaks)
-    print_figure("stress_peak_v", peak.value)
-    print(f"worst peak: {describe(peak)}")
-    print_block_worst(peaks)
-    domain_figures(peaks)
-    switch_figures(raw, corner, ["xa"])
+    # Settled from 50 ns after every bounce, slew and logic edge. The rails are 0.5 V off their
+    # levels from a slew's rise to its return, so that whole span counts as one event.
+    events = [(start, start + 2 * NS) for start in bounces]
+    events += [(rise, back + 2 * NS) for rise, back in zip(slews[0::2], slews[1::2])]
+    for node in ("in", "pg", "clk", "ready"):
+        events += list(crossings(time, raw.node(f"xa.{node}"), corner.vdd / 2))
+    steady = settled_windows(events, rail_end(raw, corner, "xa") + RAIL_SETTLE, time[-1], SETTLE, 5 * NS)
+    stress_figures(raw, corner.folder, ["xa"], steady, corner.vdd)
+    switch_figures(raw, corner, ["xa"], steady)
 
 
 def vh_current(raw, corner):
@@ -411,7 +477,7 @@ def stack_edges(time, gate, corner, start, layout=STACK_EDGES):
                            f"expected {count // 2} turn-ons (fall) each followed by a turn-off")
 
     margin = 0.1 * corner.vdd
-    spans = transition_spans(time, gate, corner.vdd3 + margin, corner.vh - margin, start=start)
+    spans = transition_spans(time, gate, corner.low + margin, corner.vh - margin, start=start)
     inside = [first <= instant <= last for (first, last), (instant, _) in zip(spans, sequence)]
     if len(spans) != count or not all(inside):
         raise MeasureError(f"gate makes {len(spans)} rail-to-rail edges, expected {count} "
@@ -461,7 +527,7 @@ def stack(raw, corner):
     print_figure("switch_fast_peak_v", fast_peak.value)
     print(f"worst of switch_fast_peak_v: {describe(fast_peak)}")
 
-    # P2 and P4 under fast edges and at the 100 uA point
+    # P2 and the lowest device under fast edges and at the 100 uA point
     # The 100 uA point is where out first rises through 100 uA x Rload in the slow turn-on.
     # Rload draws 5 mA at VH, so Rload = VH / 5 mA and the point is out = 0.02 x VH.
     fast_windows = [(on_edge, min(on_edge + 20 * NS, off_edge))
@@ -470,7 +536,7 @@ def stack(raw, corner):
                            turn_offs[-1] + SETTLE, groups["slow"][1])
     if point is None:
         raise MeasureError("out never rises through 0.02 x VH in the slow turn-on")
-    for device in (switch[1], switch[3]):
+    for device in (switch[1], switch[-1]):
         label = device.name.rsplit(".", 1)[-1][1:]
         worst = worst_stress(mos_stress(raw, [device], windows=fast_windows,
                                         pairs={device.name: ["ds"]}))
@@ -481,7 +547,7 @@ def stack(raw, corner):
 
     # Inner nodes against their taps after turn-off
     errors = {}
-    for node, tap in (("n1", "tap3"), ("n2", "tap2"), ("n3", "tap1")):
+    for node, tap in MODE.inner_taps:
         gap = raw.node(node) - raw.node(tap)
         for instant in turn_offs:
             errors[(node, tap, instant + SETTLE)] = abs(value_at(time, gap, instant + SETTLE))
@@ -499,7 +565,7 @@ def stack(raw, corner):
 
     # Static currents, switch on and off
     settled = [(on + 0.5 * US, off - SETTLE), (on - 0.5 * US, on - SETTLE)]
-    for name, current in (("stack_vdd3_current_ua", -raw["i(vvdd3)"]),
+    for name, current in ((f"stack_{MODE.low}_current_ua", -raw[f"i(v{MODE.low})"]),
                           ("stack_out_current_ua", raw["i(vprobe)"])):
         on_mean, off_mean = (mean_value(time, current, *window) for window in settled)
         print_figure(name, max(abs(on_mean), abs(off_mean)))
@@ -571,7 +637,7 @@ def function(raw, corner):
     time = raw.time
     samples = np.arange(1.6 * US, 4.09 * US, 50 * NS) + 40 * NS
     result = bit_compare(time, samples, raw.node("xa.in"), raw.node("xa.pg"), raw.node("xa.clk"),
-                         raw.node("xa.gate"), corner.vdd, corner.vdd3, corner.vh)
+                         raw.node("xa.gate"), corner.vdd, corner.low, corner.vh)
     print_figure("bit_errors", result.errors)
     print_figure("bits_high", result.bits_off)
     print_figure("bits_low", result.bits_on)
@@ -590,11 +656,17 @@ BENCHES = {
 
 
 def main(argv=None):
+    global MODE
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m watlift.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+    mode = "4"
+    if len(argv) == 3 and argv[1] == "--mode":
+        argv, mode = argv[:1], argv[2]
+    if len(argv) != 1 or argv[0] not in BENCHES or mode not in MODES:
+        print(f"usage: python3 -m watlift.post {{{','.join(BENCHES)}}} [--mode {{{','.join(MODES)}}}]",
+              file=sys.stderr)
         return 2
     bench = argv[0]
+    MODE = MODES[mode]
     try:
         corner = Corner()
         raw = read_raw(os.path.join(corner.folder, f"{bench}.raw"))
@@ -602,6 +674,8 @@ def main(argv=None):
     except MeasureError as error:
         print(f"post {bench}: {error}", file=sys.stderr)
         return 1
+    finally:
+        MODE = MODES["4"]
     return 0
 
 
