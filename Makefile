@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 export TMPDIR := /tmp
 
-.PHONY: all sequencer tables layout layout-png crossings crossings5 cload-sweep flop-study bounce-sweep logic flow-check datasheet test check main clean
+.PHONY: all sequencer tables layout layout-png crossings crossings5 stack5-block cload-sweep flop-study bounce-sweep logic flow-check datasheet datasheet5 test check main clean
 
 all: sequencer tables layout
 
@@ -84,6 +84,19 @@ crossings5: sequencer layout
 	$(PYTHON) -m watlift.crossing_note benches/crossings5.toml build/crossings5 build/crossings5.log doc/crossings5.rst \
 		--command "$(CROSSINGS5_SIM)" --status $$status --mode 5 && exit $$status
 
+# The 5 x VDD stack bias block run at ss_cold, at ss with VDD 1.98 V and -40 C and at ff_hot
+# with the passives high, with 0 and 100 pF on out. Writes doc/stack5_block.rst, every device's
+# worst pair included, and then returns signoff's exit status.
+STACK5_CORNERS := ss_cold,ss_high_cold,ff_hot_passives_high
+STACK5_BLOCK_SIM := $(SIGNOFF) sim benches/crossings5.toml stack stack_cload --corner $(STACK5_CORNERS) --samples 0 -j 3 --out build/stack5_block
+
+stack5-block:
+	status=0; \
+	$(STACK5_BLOCK_SIM) > build/stack5_block.log || status=$$?; \
+	cat build/stack5_block.log; \
+	$(PYTHON) -m watlift.block_note build/stack5_block doc/stack5_block.rst --corners $(STACK5_CORNERS) \
+		--command "$(STACK5_BLOCK_SIM)" --status $$status && exit $$status
+
 # The stack bench with a capacitor on out, from 0 to 1 nF at tt, ss_cold and ff_cold. Writes
 # doc/cload_sweep.rst, doc/datasheet_cload.png and build/cload_sweep/cload_sweep.csv, failed runs
 # included, and then fails if a run failed or a device is over the peak limit.
@@ -118,6 +131,11 @@ SIGNOFF_RUN ?= build/signoff/watlift
 BOUNCE_SWEEP ?= build/bounce_sweep/bounce_sweep.csv
 datasheet:
 	$(PYTHON) -m watlift.datasheet $(SIGNOFF_RUN) $(BOUNCE_SWEEP) doc
+
+# The 5 x VDD mode's results table and switch plot, from its own sign-off run.
+SIGNOFF_RUN5 ?= build/signoff/watlift5
+datasheet5:
+	$(PYTHON) -m watlift.datasheet --mode5 $(SIGNOFF_RUN5) doc
 
 # TESTS AND SIGN-OFF
 test:

@@ -4,11 +4,13 @@
 .include benches/load_switch5.spice
 .include benches/rig5.spice
 
-.param tramp=1u tpg=2u
+.param tramp=1u tpg=2u lag=0.2
 
 * SUPPLIES
+* VDD4 trails its share of VH by lag volts all through the ramp, the most that the datasheet
+* allows.
 vvdd vdd_src 0 pwl(0 0 {tramp} {vdd})
-vvdd4 vdd4_src 0 pwl(0 0 {tramp} {vdd4})
+vvdd4 vdd4_src 0 pwl(0 0 {tramp*lag/vdd4} 0 {tramp*(1+lag/vdd4)} {vdd4})
 vvh vh_src 0 pwl(0 0 {tramp} {vh})
 vvhl vhl_src 0 pwl(0 0 {tramp} {vh})
 

@@ -16,6 +16,7 @@ from .values import read_values_table  # noqa: E402
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 LIMITS = Path("signoff/watlift.limits.toml")
 PROJECT = Path("signoff/watlift.toml")
+PROJECT5 = Path("signoff/watlift5.toml")
 US = 1e-6
 
 # Where each bench's figures come from. The core is extracted in every transistor bench,
@@ -212,18 +213,19 @@ def plot_ramp(raw_paths, image_path):
     plt.close(figure)
 
 
-def plot_switch(raw_path, image_path, turn_on=2.0 * US, turn_off=3.0 * US):
+def plot_switch(raw_path, image_path, turn_on=2.0 * US, turn_off=3.0 * US, devices=4):
     """Switch nodes and middle gates at the block bench's first turn-on and turn-off."""
-    nodes = ("gate", "n1", "n2", "n3", "out", "g2", "g3", "g4")
-    raw = read_raw(raw_path, [f"v({node})" for node in nodes])
+    inner = [f"n{index}" for index in range(1, devices)] + ["out"]
+    gates = [f"g{index}" for index in range(2, devices + 1)]
+    raw = read_raw(raw_path, [f"v({node})" for node in ["gate", *inner, *gates]])
     figure, axes = plt.subplots(1, 2, sharey=True, figsize=(7.0, 3.2))
     for axis, start, length, title in ((axes[0], turn_on, 4e-9, "turn-on"),
                                        (axes[1], turn_off, 12e-9, "turn-off")):
         inside = (raw.time >= start - 0.5e-9) & (raw.time <= start + length)
         time = (raw.time[inside] - start) / 1e-9
-        for index, node in enumerate(("n1", "n2", "n3", "out")):
+        for index, node in enumerate(inner):
             axis.plot(time, raw.node(node)[inside], color=f"C{index}", label=node)
-        for index, node in enumerate(("g2", "g3", "g4")):
+        for index, node in enumerate(gates):
             axis.plot(time, raw.node(node)[inside], color=f"C{index}", linestyle="--", label=node)
         axis.plot(time, raw.node("gate")[inside], color="black", linewidth=0.8, label="gate")
         axis.set_title(title, fontsize=9)
@@ -286,10 +288,26 @@ def find_raw(run, bench, corner):
     return matches[0]
 
 
+def main5(run, doc):
+    """Results table and switch plot of the 5 x VDD mode's sign-off run."""
+    try:
+        values = read_values(run / "spec/values.csv")
+        table = results_table(read_rows(PROJECT5), values, run)
+        plot_switch(find_raw(run, "stack", "tt"), doc / "datasheet5_switch.png", devices=5)
+    except MeasureError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    (doc / "datasheet5_results.rst").write_text("\n".join(table))
+    return 0
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if len(argv) == 3 and argv[0] == "--mode5":
+        return main5(Path(argv[1]), Path(argv[2]))
     if len(argv) != 3:
-        print("usage: python3 -m watlift.datasheet SIGNOFF_RUN SWEEP.csv DOC_FOLDER", file=sys.stderr)
+        print("usage: python3 -m watlift.datasheet SIGNOFF_RUN SWEEP.csv DOC_FOLDER\n"
+              "       python3 -m watlift.datasheet --mode5 SIGNOFF_RUN DOC_FOLDER", file=sys.stderr)
         return 2
     run, sweep, doc = Path(argv[0]), Path(argv[1]), Path(argv[2])
     try:

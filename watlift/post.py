@@ -386,6 +386,15 @@ def ramp(raw, corner):
     print(f"worst gate deviation at {worst_deviation.time / US:.3f} us")
     print_figure("follow_low_us", follow["low"])
     print_figure("follow_high_us", follow["high"])
+    # How far the latch's lower rail strays from its share of VH while the rails ramp
+    share = len(MODE.taps) / (len(MODE.taps) + 1)
+    strays = []
+    for copy in ("xlow", "xhigh"):
+        stray = share * raw.node(f"{copy}.vh") - raw.node(f"{copy}.{MODE.low}")
+        _, ramping = window(time, np.abs(stray), 0.0, rail_end(raw, corner, copy))
+        strays.append(float(np.max(ramping)))
+    print_figure("rail_tracking_v", max(strays))
+
     release_errors = {}
     for copy, release in releases:
         (tap, _), error = worst_tap_error(raw, copy, [(release, release)])
@@ -526,6 +535,8 @@ def stack(raw, corner):
     fast_peak = worst_stress(mos_stress(raw, switch, windows=[(start, slow_start)]))
     print_figure("switch_fast_peak_v", fast_peak.value)
     print(f"worst of switch_fast_peak_v: {describe(fast_peak)}")
+    for peak in mos_stress(raw, switch + flatten(corner.folder, "xstack"), windows=[(start, slow_start)]):
+        print(f"fast pair {peak.device} {peak.pair}: peak {peak.value:.3f} V at {peak.time / NS:.3f} ns")
 
     # P2 and the lowest device under fast edges and at the 100 uA point
     # The 100 uA point is where out first rises through 100 uA x Rload in the slow turn-on.
