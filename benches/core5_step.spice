@@ -16,8 +16,8 @@ von on_src 0 dc 0 ac 1
 voff off_src 0 dc {vdd} ac 1
 ron on_src drive_on 300
 roff off_src drive_off 300
-c0on x_on drive_on 1p
-c0off x_off drive_off 1p
+c0on x_on drive_on 0.66p $ C0 of the coupler at tt
+c0off x_off drive_off 0.66p $ as c0on
 rxon x_on tap2 10k
 rxoff x_off tap2 10k
 

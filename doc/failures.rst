@@ -499,3 +499,73 @@ Stacked switch with a capacitive load on out
   that fires in time at ss_cold overstresses its own devices at ff, and the sizes that cleared
   ff broke ss_cold. Splitting the MIMs to 2 x VDD each weakens the kicks by the same token.
   The rows stay pending.
+
+Off-path buffer and on inverter for C0
+--------------------------------------
+
+- Seen: scratch ngspice at ss_cold (5 x VDD front end, schematic with an estimated
+  extraction of the core and coupler, C0 of 0.66 pF), buf_8 and the 4 x VDD on inverter gave
+  1.058 and 1.230 ns with drive_on 0.111 and 0.131 ns behind drive_off, over the 0.1 ns skew
+  budget.
+- Cause: the inverter drives its C0 later than buf_8 drives the other one, and buf_8 also
+  carries the inverter's gate.
+- Attempts: buf_8 with an inverter three times wider gave 0.968 and 1.272 ns, skew 0.074 and
+  0.098 ns, with the falling edge slower. buf_16 with the wider inverter and C0 of 13, 18
+  and 25 um squares gave 1.032 and 1.027, 0.930 and 1.005, and 0.909 and 1.031 ns, skew 0.054
+  to 0.076 ns.
+- Fix: buf_16 at the top level on vdd_buffer, an 18/9 um on inverter and C0 of 18 um
+  (0.66 pF). 0.932 and 1.001 ns at ss_cold in the same scratch run, skew 0.060 and 0.065 ns.
+  ``signoff sim`` of the 5 x VDD edges bench at ss_cold (extracted core and kit cells) gives
+  1.010 and 1.141 ns.
+
+5 x VDD coupling above the window on the schematic
+--------------------------------------------------
+
+- Seen: the .ac coupling of the schematic 5 x VDD chain (buf_16, driver, coupler, core) gave
+  0.841 to 0.885 on q and qb at the five corners and two crossings, over 0.85 (scratch).
+- Cause: Ca and Cb are sized for the extracted core. In the 4 x VDD core, extraction lowered
+  k by about 0.09 (0.831 to 0.744 at tt), mostly through fringe between the plates, bottom
+  plates and about 7 fF of wiring on q and qb.
+- Attempts: an estimated extraction fitted to the extracted 4 x VDD core (0.008 low) gave
+  0.743 to 0.802. Ca = Cb of 9 um gave 0.737 to 0.788 and 0.683 to 0.740 with 8 fF and 15 fF
+  of wiring on q and qb, and 9.5 um gave 0.752 to 0.801 and 0.701 to 0.755.
+- Fix: Ca = Cb of 9.5 um, judged on the extracted core only. ``signoff sim`` of the 5 x VDD
+  coupling bench gives 0.745 to 0.812 at the five corners, and the core's own configuration
+  0.760 to 0.805 behind the coupler's C0 (extracted).
+
+Rmid drawn at the 4 x VDD length in the 5 x VDD core
+----------------------------------------------------
+
+- Seen: LVS failed on watlift5_core with 9.5 um MIMs (scratch ``signoff run``, every corner
+  alike) with Rmid drawn as in the 4 x VDD core, eight legs of 26.4 um extracting as
+  l = 207.95, against the schematic's l = 134.
+- Cause: Rmid x (Ca + Cb) is held near 50 ns, so the larger Ca and Cb of the 5 x VDD core
+  bring Rmid down to 134 kOhm, while the drawing had Rmid fixed.
+- Fix: the core script takes Rmid's leg length as a setting and places the snake so that both
+  of its ends stay on their contacts. The 5 x VDD entry uses 17.15 um legs (l = 133.95), and
+  LVS passes.
+
+Coupling above its maximum with larger coupling MIMs
+----------------------------------------------------
+
+- Seen: core5_coupling_q reached 0.853 at tt and 0.863 at ff_cold with Ca and Cb of 12.5 um,
+  0.882 at ff_cold with 14 um and 0.896 with 16 um (core5_step, extracted, 1 pF in front),
+  above the 0.85 maximum.
+- Cause: q and qb carry only their own small node capacitance, so a larger series pair moves
+  k towards 1, and C0 divides very little because the load it sees at x is small.
+- Attempts: 9 um gave 0.753 to 0.802, 9.5 um 0.770 to 0.815, 11 um 0.808 to 0.846 and 12.5 um
+  0.833 to 0.863 over the corners, q and qb. DRC and LVS passed at every side from 9 to 16 um.
+- Fix: Ca and Cb are drawn at 9.5 um. Sides above about 12 um miss the maximum.
+
+Divider taps off their ratio in the 5 x VDD stack block run
+-----------------------------------------------------------
+
+- Seen: in the 5 x VDD stack bench without the coupler, tap2 ended the rail ramp 0.42 V high
+  at tt and was still 0.2 V off at 4 us. The inner nodes' distance from their taps then read
+  0.31 V and the 1 MHz tap drift 94 mV, none of it from the stack bias (scratch).
+- Cause: the divider's three upper segments carry more MIM for the ramp load of the coupler
+  and the core on tap2, which the block bench does not have.
+- Fix: the block benches load tap2 with the capacitance that the divider is compensated for
+  (0.8 pF to ground, 1.5 x C0 less the two Ca). With that load the taps end the 1 us ramp of
+  the whole circuit within 7 mV of their share of VH at release (``signoff sim``, ramp_1us at
+  tt, ss_cold and ff_cold).
