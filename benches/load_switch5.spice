@@ -18,7 +18,7 @@ xp5 out g5 n4 n4 sky130_fd_pr__pfet_01v8 w=440 l=0.15 nf=88
 * EQUALISING CAPACITORS
 * One across each device, so the inner nodes move together at a fast edge and land at the
 * taps when the switch turns off. Each holds VDD when off.
-xc1 vh_load n1 sky130_fd_pr__cap_mim_m3_1 w=65.2 l=65.2 $ 8.5 pF, the stack sinks the load current until every device is off
+xc1 vh_load n1 sky130_fd_pr__cap_mim_m3_1 w=66.3 l=66.3 $ 8.8 pF, the stack sinks the load current until every device is off
 xc2 n1 n2 sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8 $ 6 pF
 xc3 n2 n3 sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8 $ 6 pF
 xc4 n3 n4 sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8 $ 6 pF

@@ -5,6 +5,7 @@ xbp gate_nb gate vh vh sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 p
 xbn gate_nb gate vdd4 vdd4 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ as xbp
 xsp gate_n gate n1 n1 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak, so gate_n trails n1's rise
 xsn gate_n gate vdd4 vdd4 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ about 50 ps fall, so the lifts start with P1's turn-off
+xsc gate_n vdd4 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, holds gate_n to n1's pace at turn-on
 
 * G2
 xa2n n1 gate g2 g2 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=8.7 pd=46.6 ps=69.9 $ lifts g2 and the ladder in about 0.2 ns at tt
@@ -21,20 +22,21 @@ xa3p g3 n3 n2 n2 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4
 * gate_n rests at VDD4, 2 x VDD above g4, so P4's domain has its own state node. s3 sits
 * on n3 while the switch is on and is pulled to g4 once g3 has been lifted, never more than VDD
 * from n3.
+* g4 and g5 have no keeper gated by their own drain. Such a PMOS conducts whenever its device
+* holds more than a threshold, which at turn-on held each gate on its source until the device
+* above had finished. The NMOS from the source, gated by the gate above, is the keeper at rest.
 xs3p s3 g3 n3 n3 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ holds s3 at n3 while the switch is on
 xs3n s3 g3 g4 g4 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ takes s3 down to g4 once g3 is lifted
 xb4 g3 n3 g4 g4 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=22.9 ps=34.35 $ as xb3
-xa4 n3 g3 g4 g4 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=22.9 ps=34.35 $ carries g3's lift to g4
+xa4 n3 g3 g4 g4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ weak, since g3 leads g4 by VDD at turn-on and it then ties g4 to n3
 xa4f g4 s3 n3 n3 sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=22.9 ps=34.35 $ lifts g4 towards n3 at turn-off
-xa4p g4 n4 n3 n3 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps g4 on n3 with the switch off
 
 * G5
 xs4p s4 g4 n4 n4 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ as xs3p
 xs4n s4 g4 g5 g5 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ as xs3n
-xb5 g4 n4 g5 g5 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=22.9 ps=34.35 $ as xb3
-xa5 n4 g4 g5 g5 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=22.9 ps=34.35 $ carries g4's lift to g5
+xb5 g4 n4 g5 g5 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=22.9 $ half of xb4, so g5 trails n4 further at turn-on
+xa5 n4 g4 g5 g5 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ as xa4
 xa5f g5 s4 n4 n4 sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=22.9 ps=34.35 $ lifts g5 towards n4 at turn-off
-xa5p g5 out n4 n4 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps g5 on n4 with the switch off
 
 * GATE LADDER
 xk3 g2 g3 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, about twice P3's gate
