@@ -569,3 +569,118 @@ Divider taps off their ratio in the 5 x VDD stack block run
   (0.8 pF to ground, 1.5 x C0 less the two Ca). With that load the taps end the 1 us ramp of
   the whole circuit within 7 mV of their share of VH at release (``signoff sim``, ramp_1us at
   tt, ss_cold and ff_cold).
+
+Stack bias of the 5 x VDD switch's middle gates
+-----------------------------------------------
+
+- Seen: the first cut of the 5 x VDD stack bias (the 4 x VDD law with one more stage) put
+  2.43 V on P5's drain-source at turn-on at ss_cold and at ss with VDD 1.98 V and -40 C in the
+  stack block run (scratch ngspice, schematic, 0 pF). At ff_hot, with the passives low or
+  high, P1 took 2.23 V gate-drain after short pulses, with settled margins of -0.03 and
+  -0.06 V. The inner nodes sat 0.07 to 0.17 V from their taps 50 ns after turn-off, except at
+  tt (0.045 V).
+- Cause: at turn-on each lower gate follows its source less an NMOS threshold, not less VDD,
+  and coupling from the rising nodes carries g3 to g5 up to 0.4 V above VDD4, so P5 conducts
+  last with little drive. At turn-off the lifts of the lower gates complete after n1 has
+  already lost charge to the load, so n1 ends below tap4 at ff_hot.
+- Attempts (scratch, fast edges, 0 pF):
+
+  1. The 4 x VDD law extended by one stage, with state inverters s3 and s4 in P4's and P5's
+     domains for the g4 and g5 lifts, and equalising MIMs of 8.5, 6, 6, 6 and 7 pF: 2.141 V
+     and +0.040 V at tt, 2.433 V and -0.007 V at ss_cold, 2.427 V at ss with 1.98 V, 2.210 V
+     at ff_cold, and -0.027 and -0.060 V settled at the two ff_hot runs.
+  2. lvt NMOS for the pass devices from each gate to the gate below: no change (2.433 V).
+  3. Without s3 and s4: within 10 mV of attempt 1 (2.422 V at ss with 1.98 V).
+  4. Equalising MIMs of 7, 8 and 10 pF on P3 to P5: the turn-off spread grew to 0.54 V and P1
+     reached 2.40 V at ff_hot.
+  5. Without the gate ladder: 2.35 V on P4 at ss with 1.98 V, with the stack bias at 2.40 V
+     at ff_hot.
+  6. 9 pF on P5 alone: 2.186 V at ss_cold, but 2.434 V on P4 at ss with 1.98 V and a settled
+     margin of -0.087 V.
+  7. 10 pF on P1 and a 20 um g2 finishing PMOS: ff_hot met (2.153 V, +0.020 V) and ff_hot with
+     the passives high (2.078 V, +0.029 V), but ss_cold reached 2.470 V, ff_cold 2.261 V, and
+     the power-up spread made the tt settled margin -0.004 V. With attempt 6 added, ff_cold
+     reached 2.341 V.
+  8. The 20 um g2 finishing PMOS alone: no change.
+
+- Fix: attempt 1 was the first cut. The next two sections take it further.
+
+5 x VDD stack bias: lower gates held on their sources at turn-on
+----------------------------------------------------------------
+
+- Seen: in the block run of the first cut (``signoff sim``, schematic, 0 pF), P5 took 2.433 V
+  drain-source at a burst turn-on at ss_cold and 2.427 V at the first turn-on at ss with VDD
+  1.98 V and -40 C. At 2001.4 ns at ss_cold, g5 stood 0.04 V below n4 while out was 1.9 V
+  below it.
+- Cause: g4 and g5 each had two keepers that conduct all through a turn-on. The PMOS from the
+  source gated by the drain (xa4p, xa5p) is on whenever its device holds more than a
+  threshold. The NMOS from the source gated by the gate above (xa4, xa5, 20 um) is on while
+  the gate above leads by more than a threshold, and at turn-on each gate leads the one below
+  by about VDD until the wave has passed. Both held g4 and g5 on their sources, so P4 and P5
+  conducted only once the devices above had finished.
+- Attempts (stack block run at ss_cold, ss with 1.98 V and -40 C, ff_hot and ff_hot with the
+  passives high unless named, fast-edge peaks):
+
+  1. The keepers from each source gated by the gate above (xa3, xa4, xa5) at 4 um instead of
+     20: P5 2.302 V at ss_cold and 2.318 V at ss with 1.98 V, but xa3f 2.462 V gate-drain
+     there. ff_hot unchanged (2.225 V, settled -0.027 V).
+  2. Without the keepers gated by the drain (xa3p, xa4p, xa5p): P5 2.294 V at ss_cold and
+     2.386 V at ss with 1.98 V, xa3f 2.284 V. ff_hot unchanged.
+  3. Attempts 1 and 2 together: P5 2.174 V at ss_cold and 2.272 V at ss with 1.98 V, but xa3f
+     2.493 V gate-drain at a turn-on there, since g3 now sits lower while gate_n rises with n1.
+  4. Attempt 3 with a 1 pF MIM from g5 to out and from g4 to n4, to hold each gate back with
+     its drain: the turn-off failed, with the inner nodes 0.42 to 0.80 V from their taps,
+     settled margins of -0.13 to -0.26 V and peaks of 2.45 to 2.58 V.
+  5. Attempt 3 with xa3 and xa3p kept as they were: P5 2.198 V at ss_cold (settled -0.005 V),
+     2.294 V at ss with 1.98 V, the switch at 2.008 V at tt and 2.142 V at ff_cold. xa3f still
+     at 2.297 V (ss with 1.98 V) and 2.246 V (ff_cold) gate-drain.
+  6. P4 and P5 as pfet_01v8_lvt: no figure, because the kit's lvt PMOS has no model at
+     L = 0.15 um.
+  7. Attempt 5 with a 50 fF MIM from gate_n to VDD4, which stops gate_n overshooting n1 at
+     turn-on: xa3f 2.122 V at ff_cold and 2.178 V at ss with 1.98 V, the switch unchanged.
+  8. Attempt 5 with xb3 at 40 um instead: xa3f 2.227 and 2.281 V.
+  9. Attempt 7 with xb5 at 10 um: P5 2.291 V at ss with 1.98 V and 2.186 V at ss_cold
+     (settled +0.004 V). With xb5 at 40 um: 2.309 and 2.222 V.
+
+- Fix: attempt 9, with xc1 at 8.8 pF (next section). The block run gives a switch fast peak of
+  2.016 V at tt, 2.193 V at ss_cold, 1.811 V at ss_hot, 2.152 V at ff_cold, 2.195 V at ff_hot,
+  2.297 V at ss with 1.98 V and -40 C and 2.192 V at ff_hot with the passives high. The
+  stack-bias peak over the fast edges is 2.221 V at ff_hot (xa3f) and at most 2.19 V
+  elsewhere. The lower gates still follow their sources less an NMOS threshold at turn-on.
+
+5 x VDD stack bias: inner nodes off their taps after turn-off
+-------------------------------------------------------------
+
+- Seen: in the first cut's block run at ff_hot, n1 ended 0.22 V below tap4 after a turn-off,
+  so P1 held 2.226 V gate-drain and its settled margin was -0.027 V (-0.060 V with the
+  passives high). At ss_cold the nodes ended above their taps instead, and P5's settled
+  margin was -0.007 V.
+- Cause: the devices turn off one after another. At ff_hot the load discharges the stack in
+  about 3 ns, and P3 to P5 stay on for 1 to 1.5 ns after P2 is off, because each lower lift
+  waits for the one above (gate_n, then s3, then s4) and xa3f and xa2 weaken as n2 and n1
+  fall towards VDD4. xc1 then takes more than its share. At ss_cold the lifts are fast
+  against the slower discharge, the devices turn off closer together and xc1 takes less. The
+  equalising MIMs can suit only one of the two.
+- Attempts (from lower-gate attempt 5 or 9 of the section above):
+
+  1. A 2 pF MIM from a VH-domain buffer of the switch gate (a 24/12 um inverter of gate_nb) to
+     g2, which kicks g2 up at turn-off and down at turn-on: ff_hot 2.062 V and +0.065 V,
+     ff_hot with the passives high 2.050 V and +0.049 V, but ss_cold settled -0.051 V with n1
+     0.34 V above tap4, ss with 1.98 V -0.029 V, the buffer's NMOS at 2.30 V drain-source and
+     11 uA from VDD4 at ff_hot.
+  2. Attempt 1 with xc1 and xc5 at 6 pF: ss_cold 2.287 V and -0.177 V, ff_hot 2.297 V and
+     -0.053 V.
+  3. Attempt 1 with xc1 at 7 pF: ss_cold 2.126 V and -0.012 V (node-tap error 0.186 V),
+     ff_hot 2.202 V and -0.020 V, the buffer's NMOS 2.381 V.
+  4. Attempt 1 with a 4 pF kick and a 2 pF gate ladder: ff_hot +0.047 V, ss_cold -0.238 V
+     with a node-tap error of 0.425 V.
+  5. xc1 at 10 pF with no kick: ff_hot 2.058 V and +0.056 V, ff_hot with the passives high
+     2.068 V and +0.037 V, but ss_cold 2.222 V and -0.040 V (node-tap error 0.313 V) and tt
+     -0.001 V.
+  6. xc1 at 8.8 pF: ss_cold -0.005 V, ff_hot -0.015 V (stack bias -0.025 V), ff_hot with the
+     passives high -0.043 V, tt +0.033 V.
+
+- Fix: none yet. Attempt 6 is kept because it improves every missed margin without losing a
+  met one. The turn-off needs every lift to act at once at every corner, so that the
+  equalising MIMs alone set the share, and a kick large enough for ff_hot overshoots at
+  ss_cold.
