@@ -684,3 +684,53 @@ Stack bias of the 5 x VDD switch's middle gates
   met one. The turn-off needs every lift to act at once at every corner, so that the
   equalising MIMs alone set the share, and a kick large enough for ff_hot overshoots at
   ss_cold.
+
+Five-device stack bias with a capacitive load on out
+----------------------------------------------------
+
+- Seen: the 5 x VDD stack bench with 100 pF on out (``signoff sim`` of the stack_cload bench,
+  schematic stack bias, divider and switch) put 7.09 V on P5's drain-source at tt with the
+  first cut of the stack bias (6.6 to 8.4 V over the corners and crossings), and 6.1 to 7.9 V
+  with the second pass. Every middle gate reaches VDD4 within a nanosecond of turn-on, and P5
+  holds VH less out while the load charges.
+- Cause: as at 4 x VDD, each lower device must share VH less out while out moves, which needs
+  the switch state inside every middle domain within about 0.1 ns of P1 conducting. At
+  5 x VDD the fourth domain lies four VDD below the switch gate, so a kick into it passes
+  through four series ladder MIMs or spans up to 3 x VDD in one MIM. The landed law's lifts
+  and keepers hold each gate on its source whenever the device below holds a drop, which is
+  the opposite of the law needed with a load capacitor.
+- Attempts (scratch copies of the project run with ``signoff sim``, schematic, at tt, ss_cold
+  and ff_cold, 0 and 100 pF; the 100 pF figures are the switch and stack-bias peaks, the 0 pF
+  figures the switch over the fast edges):
+
+  1. The 4 x VDD law of attempt 7 in the section Stacked switch with a capacitive load on out
+     (per-domain floors, state nodes and MIM kick ladders) with a fifth domain, a four-stage
+     set and reset ladder and g3 to g5 kicks: 100 pF switch 2.17 to 2.29 V, stack bias 2.31 to
+     2.45 V (domain 2's reset input at the turn-on after a turn-off, the floors of domains 4
+     and 5), settled margins -0.13 to -0.45 V. At 0 pF 2.15 to 2.21 V at tt and ff_cold, but
+     at ss_cold domain 5 is never set and P5 holds 7.33 V. The g2 to g4 kick MIM reaches
+     5.08 V at ff_cold.
+  2. Attempt 1 with the four MIMs that span two domains split into series pairs, the middle
+     nodes tied to n1 to n3 through 0.93 MOhm: every MIM within 2 x VDD (3.05 V at most at tt)
+     and the switch within 0.02 V of attempt 1 (100 pF 2.16 to 2.27 V, stack bias 2.30 to
+     2.45 V), ss_cold at 0 pF still lost (7.33 V). A larger set ladder set domain 5 at ss_cold
+     (2.51 V) but raised ff_cold at 0 pF to 2.42 V. Equal 20 pF equalising MIMs gave 2.11 V at
+     tt with 100 pF, but 2.26 and 2.28 V at ss_cold and ff_cold, and 2.44 V at tt with 0 pF.
+  3. Attempt 2 with a compensated divider from VH to out in the stack bias, the pull-down
+     taking each gate to its division node instead of its drain: 100 pF switch 2.16 to
+     2.33 V, stack bias 2.24 to 2.48 V, settled margins -0.09 to -0.44 V, ss_cold at 0 pF lost
+     (7.29 V).
+  4. The first cut with a detector in each domain that pulls the gate to its drain while the
+     device conducts and holds more than a threshold: the switch never finished turning on
+     (5.4 to 7.2 V at tt in four variants, 5.2 to 6.2 V at ss_cold and ff_cold), because the
+     first cut's keepers and state lifts keep each gate on its source.
+
+- Analysis: the diode law of attempts 1 to 3 shares VH less out at a 100 pF turn-on (2.11 to
+  2.33 V against 7.09 V), so a capacitive load is within reach of the switch devices. What
+  stays open is getting the state into the fourth and fifth domains fast enough at ss_cold
+  without a MIM that spans more than 2 x VDD, the reset input of domain 2, and the inner nodes
+  after a 100 pF turn-off (n1 and n2 up to 0.43 V below their taps, which the 1 MOhm balancing
+  resistors correct over about 20 us). At a turn-off the equalising MIMs split VH less out in
+  inverse proportion to their values, so unequal values overload the smallest one.
+- Fix: none. The capacitive-load rows of the 5 x VDD configuration stand in the pending list
+  with the shipped law's figures.
