@@ -19,8 +19,8 @@ xp5 out g5 n4 n4 sky130_fd_pr__pfet_01v8 w=440 l=0.15 nf=88
 * One across each device, so the inner nodes move together at a fast edge and land at the
 * taps when the switch turns off. Each holds VDD when off.
 xc1 vh_load n1 sky130_fd_pr__cap_mim_m3_1 w=66.3 l=66.3 $ 8.8 pF, the stack sinks the load current until every device is off
-xc2 n1 n2 sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8 $ 6 pF
-xc3 n2 n3 sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8 $ 6 pF
+xc2 n1 n2 sky130_fd_pr__cap_mim_m3_1 w=55.7 l=55.7 $ 6.2 pF, P2 and P3 turn off before P4 and P5 and would otherwise take more
+xc3 n2 n3 sky130_fd_pr__cap_mim_m3_1 w=55.7 l=55.7 $ 6.2 pF, as xc2
 xc4 n3 n4 sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8 $ 6 pF
 xc5 n4 out sky130_fd_pr__cap_mim_m3_1 w=59.2 l=59.2 $ 7 pF, out follows n4 last at turn-on
 

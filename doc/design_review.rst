@@ -6,8 +6,8 @@ table keeps each fault that was found, its fix, and the bench or test that now s
 R8 come from the first review of the plan, S1 and S2 from a second one, L1 to L3 from a
 review of the landed whole circuit, read from its netlists, its sign-off run and its waveforms,
 L4 and L5 from a review of the landed model and logic, B1 to B8 from the review of the
-stack bias, the 5 x VDD mode and the drawing of every block, and C1 from a run of the landed
-stack bias with a capacitor on out.
+stack bias, the 5 x VDD mode and the drawing of every block, C1 from a run of the landed
+stack bias with a capacitor on out, and F1 to F4 from a review of the 5 x VDD plan.
 
 .. list-table::
    :header-rows: 1
@@ -180,8 +180,12 @@ stack bias with a capacitor on out.
    * - B6
      - Three equal MIMs in the 5 x VDD coupling chain do not flip the latch.
      - serious
-     - For the 5 x VDD mode, which is not built.
-     - Listed as pending with the mode.
+     - The coupler's C0 (0.66 pF, 3.5 x Ca) drives each path of the 5 x VDD core, whose Ca and
+       Cb are 186 fF. The coupler's x nodes sit on tap2 through Rx and the core's middle
+       nodes on tap3 through Rmid, so no MIM holds more than 2 x VDD at rest.
+     - coupling_q and coupling_qb of the 5 x VDD configuration (extracted core, every
+       corner), core5_coupling_q and core5_coupling_qb of its core's own configuration, and
+       mim_rest (coupling bench).
    * - B7
      - The divider's stacked MIMs cannot pass LVS as netlisted.
      - moderate
@@ -209,3 +213,43 @@ stack bias with a capacitor on out.
      - switch_cload_peak, switch_cload_steady, stack_bias_cload_peak and stack_bias_cload_steady
        (the stack_cload bench, 100 pF, every corner), pending, and ``make cload-sweep`` (0 to
        1 nF at tt, ss_cold and ff_cold).
+   * - F1
+     - In a ramp pg is low, so both coupler MIMs charge from tap2 through Rx in the same
+       direction. With the 4 x VDD divider's shunts tap2 ends a 1 us ramp 0.58 V low with C0
+       of 1 pF and is still 0.3 V off in the current window.
+     - serious
+     - The three segments above tap2 carry 1.6 pF more MIM each, twice the coupler and core
+       load seen from tap2 in a ramp (1.5 x C0 less the two Ca). Edge cancellation does not
+       cover ramps and slews, so the block benches load tap2 with the same 0.8 pF.
+     - tap_error_release (ramp_1us), tap_error_slew (disturb), tap_drift_burst and
+       tap_drift_1mhz of the 5 x VDD configuration at every corner.
+   * - F2
+     - The 4 x VDD buf_8 and on inverter into C0 delay the later drive edge and put the drive
+       skew at 0.11 to 0.13 ns at ss_cold.
+     - serious
+     - A stage-by-stage delay table at ss_cold (the 5 x VDD stage delays note) chose buf_16, an
+       18/9 um on inverter and C0 of 0.66 pF, with the plate fraction read from the extracted
+       core's MIMs, and the coupling is recovered in the second drawing of the core.
+     - delay_rise, delay_fall, distortion and distortion_mismatch of the 5 x VDD configuration
+       (extracted core, every corner), and the stage delays that its edges bench prints.
+   * - F3
+     - The 5 x VDD stress rows take in the driver, whose 4 x VDD on inverter reached 2.225 V
+       under the bounce, and the off-path kit buffer.
+     - serious
+     - The 5 x VDD stress rows cover every IP device but the sequencer's kit cells, which are
+       judged at 4 x VDD. The driver runs from filtered supplies in both modes. A kit buffer
+       that misses only under the bounce is named with its figure in the pending list.
+     - stress_disturb_peak of the 5 x VDD configuration at ff_cold and ff_hot, with the
+       driver's own figure in the disturb bench's block lines.
+   * - F4
+     - The 4 x VDD gate law does not extend to g4 and g5: gate_n rests at VDD4, so a PMOS
+       gated by it that lifts g4 or g5 would hold 2 x VDD or 3 x VDD.
+     - serious
+     - gate_n lifts only g2 and g3. P4's and P5's domains each have a state inverter of the gate
+       above, supplied from the device's own source, so each lift of g4 and g5 has a state
+       source within VDD of its device's source in both switch states. The block run is
+       recorded before the whole circuit (the stack bias block run note), and the attempts
+       are in the design failures note.
+     - The switch rows of the 5 x VDD configuration in edges, both ramps and disturb, the stack
+       bench's switch_block_peak and switch_block_steady, ``make stack5-block`` and
+       ``make crossings5``.

@@ -734,3 +734,84 @@ Five-device stack bias with a capacitive load on out
   inverse proportion to their values, so unequal values overload the smallest one.
 - Fix: none. The capacitive-load rows of the 5 x VDD configuration stand in the pending list
   with the shipped law's figures.
+
+5 x VDD stack bias: g4 and g5 keepers held their gates at turn-on
+-----------------------------------------------------------------
+
+- Seen: in the stack block run of the second pass (schematic, 0 pF), P5 took 2.297 V drain-source
+  at the first turn-on at ss with VDD 1.98 V and -40 C, with P4 at 2.259 V, P3 at 2.186 V and
+  P2 at 2.180 V. At 2001.0 ns g5 stood 0.7 V below n4 while out was 2.3 V below it.
+- Cause: the NMOS keepers from each source gated by the gate above (xa4, xa5, 4 um) conduct
+  through the whole turn-on, because the gate above leads by about VDD. They held g4 and g5
+  near their sources, so each lower device conducted only once its source was a threshold up.
+  The gate ladder and the followers xb4 and xb5 were secondary.
+- Block run: ``signoff sim signoff/watlift5.toml stack --corner C`` (and the crossings
+  configuration), schematic, 0 pF, peaks over the fast edges. The attempts ran at ss with 1.98 V
+  and -40 C unless named.
+- Attempts:
+
+  1. xk5 at 0.5 pF: 2.308 V (P4), settled -0.053 V at power-up.
+  2. Without xk5: 2.341 V, settled -0.160 V.
+  3. xb5 at 5 um: 2.297 V, no change.
+  4. xc5 at 8 pF: 2.305 V (P4), settled -0.019 V at power-up.
+  5. xa3f at 10 um: 2.296 V. xsp at 4 um: 2.300 V.
+  6. xb4 at 10 um: 2.289 V. With xb3 at 10 um as well: 2.329 V. With xb4 at 5 um: 2.275 V and
+     a node-tap error of 0.106 V.
+  7. xc2 to xc4 at 7 pF: 2.448 V at a burst turn-on, settled -0.097 V.
+  8. Attempt 6 (xb4 10 um) with xa4 and xa5 at 2 um: 2.231 V. ss_cold improved (2.112 V,
+     +0.005 V), but ff_hot fell to -0.026 V settled and xa3f reached 2.265 V.
+  9. As attempt 8 with xa4 and xa5 at 1 um: 2.186 V, ss_cold 2.044 V and +0.005 V, ff_hot
+     2.215 V and -0.027 V.
+
+- Fix: attempt 9 with the turn-off changes of the next section, in
+  ``cells/watlift5_stack.spice``. The block run (runs ``final``, schematic) gives 2.169 V at ss
+  with 1.98 V and -40 C and 2.037 V at ss_cold.
+
+5 x VDD stack bias: inner nodes off their taps after turn-off (second pass)
+---------------------------------------------------------------------------
+
+- Seen: in the second pass's block run P1 ended with 2.195 V gate-drain at ff_hot (settled
+  -0.015 V, stack bias -0.025 V with xa3f at 2.221 V) and -0.043 V with the passives high, and
+  P5 ended high at ss_cold (-0.005 V). With the weaker keepers above, ff_hot fell to -0.027 V.
+- Cause: the devices turn off one after another, and the order and spread depend on the
+  corner, so no set of equalising MIMs suits both ff_hot and ss_cold. The power-up share, which
+  is set by the same MIMs during the ramp, also limits how far xc1 and xc5 can move. At ff_hot
+  g2 and g3 stall about 0.7 V below their sources while the nodes fall at 2 V/ns, because the
+  lifts lose to the gate and ladder capacitance being pulled down.
+- Attempts (from attempt 9 above unless named):
+
+  1. From the second pass: a state node s2 in P3's domain and 100 fF MIMs from gate_n to s2, s2
+     to s3 and s3 to s4, with xa4f and xa5f at 40 um: ff_hot -0.013 V, ss_cold -0.023 V, xsp
+     2.36 to 2.39 V gate-drain (s2 rising at turn-on kicks gate_n above n1).
+  2. The same MIMs at 200 fF from gate_nb, with 1 um state keepers, xa2 at 24 um and xa3f at
+     40 um: ff_hot +0.006 V, ss_cold -0.037 V and 2.368 V, ss with 1.98 V 2.358 V, xbp
+     2.24 to 2.26 V gate-drain.
+  3. xa4f and xa5f at 40 um: ff_hot -0.027 V, xa3f 2.267 V.
+  4. Attempt 3 with the 200 fF chain from gate_nb and xbp and xbn at 16 um: ff_hot -0.005 V,
+     but ss_cold 2.502 V and -0.028 V, and ff_cold -0.005 V at power-up. With 100 fF:
+     ff_hot -0.019 V, ss_cold -0.012 V, ff_hot passives high -0.042 V.
+  5. xc5 at 7.4 pF: ss_cold +0.024 V, ff_hot -0.035 V. With xc1 at 10 pF as well: ff_hot
+     +0.032 V, but ss with 1.98 V -0.031 V at power-up and 2.233 V. xc1 at 9.5 pF: ff_hot
+     +0.004 V (stack bias -0.038 V), ss with 1.98 V -0.016 V. The 100 fF chain with xc5 at
+     7.4 pF and xc1 at 9.2 pF: ff_hot -0.004 V, ss with 1.98 V -0.001 V, ff_cold -0.007 V.
+  6. xa2 at 32 um, xa3f at 60 um, xa4f and xa5f at 40 um: ff_hot -0.011 V, 17.7 uA from VDD4
+     at ff_hot. xa2 at 16 um and xa3f at 40 um: ff_hot -0.012 V (xa3f 2.197 V), ff_hot
+     passives high -0.044 V.
+  7. Attempt 6 (16 and 40 um) with an NMOS from VDD4 to n1 gated by the switch gate, body on
+     n1: the body junction conducted 12.6 mA from n1 into VDD4 with the switch on.
+  8. The same with the body on VDD4, 2 um: every margin met, +0.048 V at ss_cold to +0.089 V
+     at ff_cold, but fs_hot -0.0004 V. At 8 um: the same within a few mV.
+  9. Attempt 8 without the wider g2 and g3 lifts: ff_hot +0.036 V, ss_hot +0.018 V (node-tap
+     error 0.153 V).
+  10. Attempt 8 with the 100 fF chain from gate_nb: +0.031 to +0.079 V, node-tap error 0.041
+      to 0.152 V, kick MIMs 3.15 V. With xa4f and xa5f at 40 um: no change, 14 uA from VDD4 at
+      ff_hot.
+  11. Attempt 8 with xc2 and xc3 at 6.4 pF: ss_cold +0.006 V. At 6.6 pF: ss_cold -0.012 V.
+
+- Fix: attempt 8 with xc2 and xc3 at 6.2 pF, in ``cells/watlift5_stack.spice`` (xh1, xa2,
+  xa3f) and ``benches/load_switch5.spice`` (xc2, xc3). In the block run (runs ``final``,
+  schematic) the settled margins are +0.027 V at ss_cold to +0.085 V at tt, and +0.065 V at
+  ff_hot with xa3f at 2.075 V. ff_hot with the passives high gives +0.083 V, and the other eight
+  crossings +0.019 V or more.
+- Still open: node_tap_error_v is 0.126 and 0.134 V at ff_hot and ff_hot with the passives
+  high (n3 against tap2), because s3 and s4 still lift g4 and g5 one after the other.
