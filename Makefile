@@ -64,25 +64,23 @@ main: sequencer layout
 # output even when a row misses, and make then returns signoff's exit status.
 CROSSINGS := sf_cold,sf_hot,fs_cold,fs_hot,ff_low_hot,ss_high_cold,ss_cold_passives_high,ss_hot_passives_low,ff_cold_passives_low,ff_hot_passives_high
 CROSSINGS_JOBS ?= 6
-CROSSINGS_SIM := $(SIGNOFF) sim benches/crossings.toml function edges ramp_1us disturb coupling --corner $(CROSSINGS) --samples 0 -j $(CROSSINGS_JOBS) --out build/crossings
+# Each mode has its own corners file, run folder and note (crossings5 for the 5 x VDD mode).
+CROSSINGS_SIM = $(SIGNOFF) sim $(1) function edges ramp_1us disturb coupling --corner $(CROSSINGS) --samples 0 -j $(CROSSINGS_JOBS) --out $(2)
+
+# Arguments: corners file, run folder, note, mode.
+define crossings_recipe
+	status=0; \
+	$(call CROSSINGS_SIM,$(1),$(2)) > $(2).log || status=$$?; \
+	cat $(2).log; \
+	$(PYTHON) -m watlift.crossing_note $(1) $(2) $(2).log $(3) \
+		--command "$(call CROSSINGS_SIM,$(1),$(2))" --status $$status --mode $(4) && exit $$status
+endef
 
 crossings: sequencer layout
-	status=0; \
-	$(CROSSINGS_SIM) > build/crossings.log || status=$$?; \
-	cat build/crossings.log; \
-	$(PYTHON) -m watlift.crossing_note benches/crossings.toml build/crossings build/crossings.log doc/crossings.rst \
-		--command "$(CROSSINGS_SIM)" --status $$status && exit $$status
-
-# The 5 x VDD mode at the same crossings, through benches/crossings5.toml. Writes
-# doc/crossings5.rst.
-CROSSINGS5_SIM := $(SIGNOFF) sim benches/crossings5.toml function edges ramp_1us disturb coupling --corner $(CROSSINGS) --samples 0 -j $(CROSSINGS_JOBS) --out build/crossings5
+	$(call crossings_recipe,benches/crossings.toml,build/crossings,doc/crossings.rst,4)
 
 crossings5: sequencer layout
-	status=0; \
-	$(CROSSINGS5_SIM) > build/crossings5.log || status=$$?; \
-	cat build/crossings5.log; \
-	$(PYTHON) -m watlift.crossing_note benches/crossings5.toml build/crossings5 build/crossings5.log doc/crossings5.rst \
-		--command "$(CROSSINGS5_SIM)" --status $$status --mode 5 && exit $$status
+	$(call crossings_recipe,benches/crossings5.toml,build/crossings5,doc/crossings5.rst,5)
 
 # The 5 x VDD stack bias block run at ss_cold, at ss with VDD 1.98 V and -40 C and at ff_hot
 # with the passives high, with 0 and 100 pF on out. Writes doc/stack5_block.rst, every device's

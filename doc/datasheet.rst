@@ -13,6 +13,7 @@ Features:
 - No false toggle under 200 mV of VDD bounce or a 0.5 V rail slew in 2 ns.
 - Latch, capacitors and output buffer drawn in 61.3 um x 82.4 um.
 - Every device of a four-device stacked switch within both stress limits at every corner with a resistive load, with no gate charge returned to the divider, and a drop of at most 0.3 V at 5 mA.
+- A second mode for a switch gate between 4 x VDD and 5 x VDD and a five-device switch, with a delay of at most 1.14 ns and every device but one kit buffer under bounce within both stress limits at every corner with a resistive load.
 
 Block diagram
 -------------
@@ -171,6 +172,43 @@ Self-checking testbench and reset test      0 failures          0
 
 Slack is taken by OpenSTA on the routed database and its SPEF, with 5% early and late derates on cells and nets. The clock is 1 MHz, so setup is set by the 0.3 ns budget of the ``in`` to ``gated_n`` path. The testbench runs 10,000 seeded random cycles (310,720 checks) of ``in``, pg and clock stops against a reference model of its own, on the RTL and on the routed netlist in Icarus with the kit's cell models. The reset test fails on any unknown or floating output while pg is low, with ``in`` and ``clk`` unknown or floating too.
 
+5 x VDD mode
+------------
+
+The second mode moves the switch gate between VDD4 (4 x VDD) and VH (5 x VDD) and drives a five-device switch. An input edge passes the same sequencer, a kit buf_16 and an on inverter, crosses C0 in the coupler and Ca and Cb in a second drawing of the core, and flips a latch that sits between VDD4 and VH in a deep n-well at VH. A five-segment divider holds the coupler's x nodes at tap2 and the core's middle nodes at tap3, and the stack bias drives g2 to g5 by the law of the 4 x VDD mode with a state inverter of its own in P4's and P5's domains. Sequencing, release and power-up behave as in the 4 x VDD mode.
+
+Pins that differ from the 4 x VDD mode:
+
+=========  =========  ======  ==========================  ============================================
+Pin        Direction  Domain  Level                       Function
+=========  =========  ======  ==========================  ============================================
+gate       output     stack   VDD4 (on) or VH (off)       gate of the switch's top device
+g2 to g5   output     stack   VDD4, or the device's own   gates of the switch's second to fifth devices
+                              source when off
+n1 to n4   input      stack   tap4 to tap1 (off) to VH    switch nodes below P1 to P4
+                              (on)
+out        input      stack   0 (off) to VH (on)          switch output, below P5
+tap1-tap4  output     stack   k/5 x VH                    divider taps, no load
+vdd4       supply     stack   4 x VDD                     latch and buffer low rail
+vh         supply     stack   5 x VDD                     latch and buffer high rail, deep n-well
+=========  =========  ======  ==========================  ============================================
+
+Operating conditions and application requirements that differ:
+
+- VH from 8.1 to 9.9 V and VDD4 from 6.48 to 7.92 V, at five and four times VDD. VDD4 comes through no more than 10 Ohm and must be able to sink current, because the stack bias holds n1 at VDD4 while the switch is off.
+- VDD4 may trail its share of VH by up to 0.2 V during a power-up ramp. The 1 us ramp bench drives it so at every corner, and every row holds there (2.18 V at ff_cold across the core's MOS decoupling).
+- The switch is five pfet_01v8 of 440 um (l 0.15 um), with equalising MIMs of 8.8, 6.2, 6.2, 6 and 7 pF from P1 to P5 and 1 MOhm balancing resistors across each device.
+- The switch is specified with no capacitance on ``out`` beyond its own. With 100 pF beside the 5 mA load P5 takes up to 6.80 V at turn-on (ff_cold).
+
+The stack bias's block bench at tt (stack bias, divider and switch with its 5 mA load, schematic), from the sign-off run below:
+
+.. figure:: datasheet5_switch.png
+   :width: 80%
+
+.. include:: datasheet5_results.rst
+
+The table above is `signoff run signoff/watlift5.toml` on the working tree of 2026-12-21, written into this folder by ``make datasheet5``. Every transistor bench simulates the 5 x VDD core from its extracted layout (65.1 um x 76.8 um) and the kit cells from their extracted layouts, and the driver, coupler, divider, stack bias and load switch stay schematic. The stress rows take in every device of the IP but the sequencer's kit cells, which are judged in the 4 x VDD mode. Two rows miss: the disturb stress row in the kit buf_16's input stage (2.23 V at ff_cold, its input being the kit NAND2's output on the bounced VDD), and the four capacitive-load rows. Both stand in ``signoff/pending``.
+
 Unmet figures
 -------------
 
@@ -184,5 +222,7 @@ Unmet figures
    :width: 70%
 
    Largest switch-device voltage against the capacitance on out, stack bench at tt, ss_cold and ff_cold (``make cload-sweep``, schematic). The Capacitive load sweep note gives every device at every point.
+
+- 5 x VDD mode. The disturb stress row misses in the kit buf_16's input stage (2.23 V at ff_cold), and the four capacitive-load rows miss (6.80 V on P5 at ff_cold with 100 pF). The section 5 x VDD mode gives the figures, and the design failures note the attempts.
 
 Each stands in ``signoff/pending`` with its reason, so the sign-off verdict is SIGNOFF OPEN.

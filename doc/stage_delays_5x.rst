@@ -139,3 +139,26 @@ ff_hot, resistors and capacitors high  0.461        0.482        0.021
 The worst case, 1.001 ns at ss_cold, leaves 0.3 ns to the 1.3 ns target for the extracted
 kit cells and the drawn core. The 4 x VDD mode's sign-off run needed 1.114 and 1.222 ns
 at ss_cold with its extracted kit cells.
+
+Sign-off run
+------------
+
+The edges bench of the 5 x VDD sign-off configuration prints its own stage delays, with the
+extracted core and the kit cells from their extracted layouts. Its stages end at other
+nodes: the coupling stage runs from drive_off to q and the output stage from q to ``gate``,
+and rise and fall name the input edge. At ss_cold (``signoff run signoff/watlift5.toml`` of
+2026-12-21, the run that the README's 5 x VDD table names):
+
+=================================  =========  =========
+Stage                              Rise (ns)  Fall (ns)
+=================================  =========  =========
+NAND2, in to gated_n               0.072      0.142
+buf_16, gated_n to drive_off       0.224      0.233
+Inverter, drive_off to drive_on    0.048      0.056
+Coupling, drive_off to q           0.064      0.014
+Output, q to gate                  0.712      0.691
+Delay, in to gate                  1.011      1.142
+=================================  =========  =========
+
+The extracted kit cells add 0.03 to 0.04 ns to buf_16 and up to 0.02 ns to the NAND2 against the
+scratch table above, and the whole delay stays 0.36 ns inside the 1.5 ns row.

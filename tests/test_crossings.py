@@ -191,3 +191,12 @@ def test_configuration_without_corners_fails(tmp_path):
     path.write_text('include = "tests/cases/crossings/rows.toml"\n')
     with pytest.raises(NoteError, match="adds no corner"):
         crossing_note.read_configuration(path, ROOT)
+
+
+def test_corner_table_of_the_5x_mode():
+    corner = {"name": "ss_high_cold", "process": "ss", "vdd": 1.98, "temp": -40, "res": "low", "cap": "low",
+              "params": {"vdd4": 7.92, "vh": 9.9}}
+    table = crossing_note.corner_table([corner], "vdd4")
+    assert "VDD4 (V)" in table[1]
+    assert table[3].split()[:5] == ["ss_high_cold", "ss", "1.98", "7.92", "9.90"]
+    assert crossing_note.corner_table([corner])[3].split()[3] == "none"

@@ -106,13 +106,13 @@ def passives(corner):
     return res if res == cap else f"{res}, {cap}"
 
 
-def corner_table(corners):
-    header = ["Crossing", "Process", "VDD (V)", "VDD3 (V)", "VH (V)", "Temp (C)", "Res, cap"]
+def corner_table(corners, low="vdd3"):
+    header = ["Crossing", "Process", "VDD (V)", f"{low.upper()} (V)", "VH (V)", "Temp (C)", "Res, cap"]
     body = []
     for corner in corners:
         params = corner.get("params", {})
         body.append([corner["name"], corner["process"], f"{corner['vdd']:.2f}",
-                     f"{params['vdd3']:.2f}" if "vdd3" in params else "none",
+                     f"{params[low]:.2f}" if low in params else "none",
                      f"{params['vh']:.2f}" if "vh" in params else "none",
                      f"{corner['temp']:g}", passives(corner)])
     return grid_table(header, body)
@@ -150,10 +150,10 @@ def listing(words):
     return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
 
 
-# Title, latch rails and make target of each mode's note.
+# Title, latch rails, make target and the latch's lower rail of each mode's note.
 MODES = {
-    "4": ("Corner crossings", "VDD3 and VH at three and four times VDD", "make crossings"),
-    "5": ("Corner crossings of the 5 x VDD mode", "VDD4 and VH at four and five times VDD", "make crossings5"),
+    "4": ("Corner crossings", "VDD3 and VH at three and four times VDD", "make crossings", "vdd3"),
+    "5": ("Corner crossings of the 5 x VDD mode", "VDD4 and VH at four and five times VDD", "make crossings5", "vdd4"),
 }
 
 
@@ -182,7 +182,7 @@ def document(configuration, output, values_path, command, day, status, root=ROOT
     crossings = [corner for corner in corners if corner["name"] in ran]
     names = [corner["name"] for corner in crossings]
 
-    title, rails, target = MODES[mode]
+    title, rails, target, low = MODES[mode]
     lines = [f".. Written by {target} from the output of signoff sim. Edit the writer, not this file.", ""]
     lines += heading(title, "=")
     lines += [
@@ -199,7 +199,7 @@ def document(configuration, output, values_path, command, day, status, root=ROOT
     left_out = [name for name in own if name not in ran]
     if left_out:
         lines += [f"The run left out the crossings {listing(left_out)}.", ""]
-    lines += corner_table(crossings)
+    lines += corner_table(crossings, low)
 
     lines += heading("Verdicts", "-")
     lines += ["A verdict covers the row at every crossing, and the worst figure is given with its crossing. "

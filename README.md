@@ -2,6 +2,8 @@
 
 Watlift is a high-side level shifter for SKY130 (sky130A). It takes a 1.8 V logic input to the gate of the top device of a stacked PMOS output switch, which swings between VDD3 (3 x VDD) and VH (4 x VDD), and it uses 1.8 V devices only. Each input edge crosses the 3 x VDD gap through two MIM capacitors in series into a cross-coupled latch that sits in a deep n-well at VH. The latch holds its state statically and wakes up off, with the switch gate at VH. A stack bias drives the switch's three middle gates from the switch state and the switch's own nodes, so that every device of the switch stays within its rating too while the load on `out` is resistive. A small sequencer keeps the input gated until power-good has been synchronised to a 1 MHz clock.
 
+A second mode moves the switch gate between VDD4 (4 x VDD) and VH (5 x VDD) and drives a five-device switch (section 5 x VDD mode). Both modes share the sequencer and the design of the core, and each has its own sign-off configuration.
+
 ```
   VDD domain                                 :  VDD3 to VH domain, deep n-well at VH
                                              :
@@ -49,6 +51,42 @@ The stack bias is simulated from its schematic with junction areas and estimated
 ## Core layout
 
 The core is drawn by one Magic script on the kit's device generators (`make layout`, which writes `build/layout/watlift_core.gds`), and measures 61.3 um x 82.4 um (5050 um2). The latch, the dummy first stage and the output buffer sit in one deep n-well at VH, ringed by n-well at VH, with the NMOS devices in the isolated p-well, which their own guard rings tie to VDD3. The two coupling paths and their Rmid resistors are mirror images on either side of the latch, the latch pairs and the dummy and first stages are mirrored about the centre, and the decoupling MIM covers the eight MOS capacitors below. The Rmid resistors sit on the substrate, whose only tap is vss. Every bench of the sign-off run simulates the extracted core (capacitance only), and `signoff/watlift_core.toml` checks the drawn core alone with DRC, LVS and its own coupling rows.
+
+## 5 x VDD mode
+
+The second mode moves the switch gate between VDD4 (4 x VDD) and VH (5 x VDD, 8.1 to 9.9 V) and drives a five-device switch. It reuses the sequencer and the design of the core, and adds one coupling stage, a divider tap and a switch device. Inputs, clock, sequencer and release behave as in the 4 x VDD mode. VDD4 comes from the supply through no more than 10 Ohm, and VDD, VDD4 and VH ramp together.
+
+```
+  VDD domain (as at 4 x VDD)           coupler                 drawn core, rails VDD4 and VH
+  ... buf_16 ─────────── drive_off ──||── x_off ──||── mid ──||── q ──┐
+            └─ inverter ─ drive_on ──||── x_on ───||── mid ──||── qb ─┴ latch ── buffer ── gate ──> P1
+                                     C0    │      Ca   │     Cb
+                                       Rx to tap2   Rmid to tap3
+  VH ── five-segment compensated divider ── tap4, tap3 (Rmid), tap2 (Rx), tap1
+  gate, n1 to n4, out ── stack bias ── g2 to g5 ──> switch P2 to P5
+```
+
+| Block | File | Ports |
+|---|---|---|
+| Top, with the off-path buf_16 | `cells/watlift5.spice` | in pg clk ready vdd vss vdd4 vh gate tap1 tap2 tap3 tap4 g2 g3 g4 g5 n1 n2 n3 n4 out |
+| Driver | `cells/watlift5_driver.spice` | drive_off drive_on vdd vss vdd_buffer |
+| Coupler | `cells/watlift5_coupler.spice` | drive_on drive_off x_on x_off tap2 vss |
+| Core | `cells/watlift5_core.spice`, drawn by `layout/watlift5_core.tcl` | x_on x_off tap3 gate vdd4 vh vss |
+| Bias | `cells/watlift5_bias.spice` | vh vss tap1 tap2 tap3 tap4 |
+| Stack bias | `cells/watlift5_stack.spice` | vdd4 vh vss gate n1 n2 n3 n4 out g2 g3 g4 g5 |
+| Load (benches only) | `benches/load_switch5.spice` | gate g2 g3 g4 g5 vh_load out n1 n2 n3 n4 |
+
+The coupler adds one MIM stage in front of the core. Each side has one cap_mim_m3_1 C0 of 0.66 pF with its bottom plate on the drive node, and its far node x is held at tap2 through Rx (60 kOhm). The core is the 4 x VDD core drawn a second time with larger Ca and Cb (186 fF each), its middle nodes on tap3 through Rmid (134 kOhm), its NMOS p-wells at VDD4 and its deep n-well at VH. At rest with VDD 1.98 V, C0 holds 2 x VDD less its drive level, Ca holds VDD and Cb VDD to 2 x VDD, so no MIM holds more than 3.96 V. A kit buf_16 on the off path and an on inverter three times wider than at 4 x VDD keep the two drive edges within 0.07 ns of each other at ss_cold. The stage delays at ss_cold that set these sizes are in the 5 x VDD stage delays note (`doc/stage_delays_5x.rst`).
+
+The divider has five equal 300 kOhm segments with stacked MIM shunts. In a rail ramp pg is low, so both C0 charge from tap2 in the same direction, and the three segments above tap2 carry 1.6 pF more MIM each to keep every tap on its share of VH. The taps are within 7 mV of their shares at release after the 1 us ramp, and within 37 mV under the 2 ns slew.
+
+The stack bias extends the 4 x VDD law by one stage. gate_n, which rests at VDD4, lifts only g2 and g3 at turn-off. P4's and P5's domains each have a small state inverter of the gate above, supplied from the device's own source, which lifts g4 and g5, so no lift spans more than VDD. With the switch off, an NMOS gated by the switch gate holds n1 at VDD4, the level of tap4, so P1 holds exactly VDD whatever order the lower devices stop in. The keepers on g4 and g5 are weak, so at turn-on each lower gate follows its source less a threshold instead of being held on it. The block run at ss_cold, at ss with VDD 1.98 V and -40 C, and at ff_hot with the passives high, with 0 and 100 pF on `out` and every device's worst pair, is the stack bias block run note (`doc/stack5_block.rst`, written by `make stack5-block`). With 100 pF on `out` the law fails as the 4 x VDD law does, up to 6.80 V on P5 at ff_cold, and the four attempts at a capacitive load are in the design failures note.
+
+The 5 x VDD core is drawn by `layout/watlift5_core.tcl`, which sets the cell name, the MIM side, Rmid's leg length and the port names and then runs the 4 x VDD core's script. It measures 65.1 um x 76.8 um (4997 um2). `signoff/watlift5_core.toml` checks it alone with DRC, LVS and its coupling rows behind C0, and every bench of `signoff/watlift5.toml` simulates it extracted.
+
+![5 x VDD core layout](doc/core5_layout.png)
+
+VDD4 may trail its share of VH by up to 0.2 V during a ramp: the 1 us ramp bench drives it so, and every row holds there.
 
 ## Results
 
@@ -138,6 +176,43 @@ The specification's stress rows miss only in the VDD-domain kit cells. A node in
 
 The last CI run took 11.5 minutes of wall time on 8 cores, of which the sequencer's flow takes about 1.5 minutes.
 
+### 5 x VDD mode
+
+All figures come from `signoff run signoff/watlift5.toml` on the working tree of 2026-12-21 (SIGNOFF FAIL before the pending rows below were written, five rows missed), and `signoff run signoff/watlift5_core.toml` gives SIGNOFF PASS (DRC, LVS and the core's own coupling rows, 0.761 to 0.805). Every transistor bench simulates the 5 x VDD core from its extracted layout and the kit cells from their extracted layouts, and the driver, coupler, divider, stack bias and load switch stay schematic. The rows are the project's own, at the specification's limits, at every corner unless named. The stress rows take in every device of the IP but the sequencer's kit cells, which are the same cells on the same VDD as at 4 x VDD and are judged there. The datasheet (`doc/datasheet.rst`) has every row at every corner.
+
+| Row | Limit | tt | Worst | Source | Status |
+|---|---|---|---|---|---|
+| function_typical, function (bit errors) | 0 | 0 | 0 at every corner | extracted core | met |
+| delay_rise, delay_fall | 1.5 ns | 0.623, 0.703 ns | 1.011, 1.142 ns (ss_cold) | extracted core | met |
+| distortion | 0.5 ns | 0.080 ns | 0.133 ns (ss_cold) | extracted core | met |
+| distortion_mismatch (30 samples, tt) | 0.5 ns | | 0.093 ns | extracted core | met |
+| stress peak, edges, 1 us and 10 us ramps | 2.2 V | 1.91, 2.00, 1.88 V | 2.18 V (ramp_1us, ff_cold) | extracted core | met |
+| stress peak, disturb | 2.2 V | 2.04 V | 2.23 V (ff_cold), the kit buf_16's input stage | extracted core | missed, pending |
+| stress settled margin, edges, ramps, disturb | 0 V | +0.084 V | +0.061 V (ff_hot) | extracted core | met |
+| switch peak, edges, 1 us and 10 us ramps, disturb | 2.2 V | 1.92, 2.00, 1.91, 1.94 V | 2.18 V (ramp_1us, ff_cold) | extracted core | met |
+| switch settled margin, edges, ramps, disturb | 0 V | +0.081 V | +0.005 V (edges, ss_cold) | extracted core | met |
+| MIM peak, edges, ramps, disturb | 5.0 V | 3.82 V | 4.18 V (disturb, ff_hot) | extracted core | met |
+| mim_rest (coupler and core at rest) | 5.0 V | 3.60 V | 3.96 V (ff_cold) | extracted core | met |
+| switch_block_peak, switch_block_steady | 2.2 V, 0 V | 1.91 V, +0.082 V | 2.17 V (ff_hot), +0.027 V (ss_cold) | schematic block | met |
+| switch_cload_peak, switch_cload_steady (100 pF) | 2.2 V, 0 V | 6.59 V, -2.16 V | 6.80 V (ff_cold), -3.46 V (ss_cold) | schematic block | missed, pending |
+| stack_bias_cload_peak, stack_bias_cload_steady (100 pF) | 2.2 V, 0 V | 2.47 V, -0.017 V | 2.68 V, -0.051 V (ff_cold) | schematic block | missed, pending |
+| stack_vdd4_current, stack_out_current (tt only) | 10 uA | 6.1 nA, 0 | | schematic block | met |
+| ramp_1us_gate, ramp_10us_gate | 0.3 V | 0.076, 0.070 V | 0.104 V (ss_cold) | extracted core | met |
+| startup_mismatch (20 samples, tt) | 0.3 V | | 0.078 V | extracted core | met |
+| release_low and release_high, both ramps | 4 us | 1.30 us | 1.30 us | extracted core | met |
+| bounce_disturbance, slew_disturbance | 0.3 V | 0.8 uV, 0.47 mV | 1.1 uV (ss_hot), 0.65 mV (ss_cold) | extracted core | met, stretch met |
+| false_toggles | 0 | 0 | 0 | extracted core | met |
+| vh_current (tt only), stack bias included | 25 uA | 8.48 uA | | extracted core | met |
+| switch_drop (5 mA) | 0.4 V | 0.194 V | 0.356 V (ss_cold) | extracted core | met |
+| tap_drift_burst, tap_drift_1mhz | 0.1 V | 0.7, 5.4 mV | 2.4 mV (ss_cold), 9.6 mV (ss_cold) | extracted core | met |
+| tap_error_release, tap_error_slew | 0.1 V | 4.6, 33 mV | 7.3 mV (ff_cold), 37 mV (ss_cold) | extracted core | met |
+| coupling_q, coupling_qb | 0.65 to 0.85 | 0.793, 0.769 | 0.745 (qb, ff_hot) to 0.812 (q, ss_hot) | extracted core | met |
+| delay stretch rows | 0.6 ns | 0.703 ns | 1.142 ns (ss_cold) | extracted core | missed (stretch) |
+
+The planted fault of the mode, the core's middle-node port wired to tap2, puts 3 x VDD on each Cb and is caught by mim_switching_peak. The disturb row misses only in the kit buf_16, whose input is the kit NAND2's output on the bounced VDD, the cause of the 4 x VDD row; the driver's own devices stay at 2.07 V. The capacitive-load rows miss for the reason given in the section above. Each stands in `signoff/pending` with its figure.
+
+`make crossings5` ran function, edges, ramp_1us, disturb and coupling at the same ten crossings with `signoff sim` (the Corner crossings of the 5 x VDD mode note, `doc/crossings5.rst`, run of 2026-12-21 on the extracted core). Every row is met there but the disturb stress row, which misses in the kit buf_16's input stage as at the sign-off corners (2.23 V at ss with VDD 1.98 V and -40 C), and the stretch delay rows. The closest switch figures are 2.18 V at ss with VDD 1.98 V and -40 C and a settled margin of +0.014 V at sf_cold. The stack bias block run note (`make stack5-block`, run of 2026-12-21, schematic) gives every device's worst pair at ss_cold, at ss with VDD 1.98 V and -40 C and at ff_hot with the passives high, with 0 and 100 pF on `out`.
+
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine, which runs the benches at every corner and judges each figure against the locked limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is in the pending list, and the design is then not signed off. It also needs ngspice, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout (the flow's last step and the layout picture), Magic, Netgen, Icarus Verilog and the sky130A kit under `$PDK_ROOT`, and Python 3 with NumPy, pytest and matplotlib.
@@ -150,14 +225,14 @@ Run the main job, the typical function and edges benches with a plot of one inpu
 make main
 ```
 
-Draw the core into `build/layout/watlift_core.gds`, and render `doc/core_layout.png` from it:
+Draw both cores into `build/layout/watlift_core.gds` and `build/layout/watlift5_core.gds`, and render `doc/core_layout.png` and `doc/core5_layout.png` from them:
 
 ```
 make layout
 make layout-png
 ```
 
-Run the tests (pytest, the sequencer, tables and layout builds, and the whole sign-off run of both configurations), as CI does:
+Run the tests (pytest, the sequencer, tables and layout builds, and the whole sign-off run of the four configurations: each mode and each mode's core), as CI does:
 
 ```
 make check
@@ -171,14 +246,15 @@ make flow-check
 make logic
 ```
 
-The model runs in CI as the `model` bench. `make bounce-sweep` runs it at every corner outside CI, sweeps VDD bounce amplitude and edge time on it, compares one point with a transistor run and writes `doc/bounce_sweep.rst`. `make datasheet` writes the datasheet's results tables and plots into `doc/` from a finished sign-off run (`SIGNOFF_RUN`, by default `build/signoff/watlift`) and the sweep's data:
+The model runs in CI as the `model` bench. `make bounce-sweep` runs it at every corner outside CI, sweeps VDD bounce amplitude and edge time on it, compares one point with a transistor run and writes `doc/bounce_sweep.rst`. `make datasheet` writes the datasheet's results tables and plots into `doc/` from a finished sign-off run (`SIGNOFF_RUN`, by default `build/signoff/watlift`) and the sweep's data, and `make datasheet5` writes the 5 x VDD table and switch plot from that mode's run (`SIGNOFF_RUN5`, by default `build/signoff/watlift5`):
 
 ```
 make bounce-sweep
 make datasheet
+make datasheet5
 ```
 
-Three studies run outside CI and write their notes under `doc/`. `make crossings` runs function, edges, ramp_1us, disturb and coupling with `signoff sim` at the ten corner crossings that the specification's ranges allow beyond the sign-off corners. The crossings are the corners of `benches/crossings.toml`, which includes the sign-off configuration. The note (`doc/crossings.rst`) transcribes signoff's verdicts and figures, and the target exits with signoff's status, so non-zero while a row misses there. `make flop-study` runs single kit flops at ff_cold and tt (`doc/flop_study.rst`). `make cload-sweep` runs the stack bench with 0, 1, 3, 10, 30, 100, 300 and 1000 pF on `out` at tt, ss_cold and ff_cold, and writes `doc/cload_sweep.rst`, `doc/datasheet_cload.png` and a CSV under `build/cload_sweep`, failed runs included. It exits non-zero while a device is over 2.2 V.
+Three studies run outside CI and write their notes under `doc/`. `make crossings` runs function, edges, ramp_1us, disturb and coupling with `signoff sim` at the ten corner crossings that the specification's ranges allow beyond the sign-off corners. The crossings are the corners of `benches/crossings.toml`, which includes the sign-off configuration. The note (`doc/crossings.rst`) transcribes signoff's verdicts and figures, and the target exits with signoff's status, so non-zero while a row misses there. `make flop-study` runs single kit flops at ff_cold and tt (`doc/flop_study.rst`). `make cload-sweep` runs the stack bench with 0, 1, 3, 10, 30, 100, 300 and 1000 pF on `out` at tt, ss_cold and ff_cold, and writes `doc/cload_sweep.rst`, `doc/datasheet_cload.png` and a CSV under `build/cload_sweep`, failed runs included. It exits non-zero while a device is over 2.2 V. For the 5 x VDD mode, `make crossings5` runs the same benches at the same crossings through `benches/crossings5.toml` (`doc/crossings5.rst`), and `make stack5-block` runs the stack bias block run (`doc/stack5_block.rst`). Both exit with signoff's status.
 
 The plot below is one input pulse of the tt edges run of `make main`, with the extracted core, written by `python3 -m watlift.plot`.
 
