@@ -1,4 +1,7 @@
 .subckt watlift5_stack vdd4 vh vss gate n1 n2 n3 n4 out g2 g3 g4 g5
+* Every device sits between nodes that are at most VDD apart in both switch states, and no
+* device reaches a divider tap. The NMOS p-wells sit in a deep n-well at VH, each on its
+* device's body node.
 
 * STATE
 xbp gate_nb gate vh vh sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ about 60 ps into xb2's gate at tt
