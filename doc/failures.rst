@@ -815,3 +815,27 @@ Five-device stack bias with a capacitive load on out
   crossings +0.019 V or more.
 - Still open: node_tap_error_v is 0.126 and 0.134 V at ff_hot and ff_hot with the passives
   high (n3 against tap2), because s3 and s4 still lift g4 and g5 one after the other.
+
+Kit buf_16's input stage over 2.2 V under the VDD bounce
+--------------------------------------------------------
+
+- Seen: the 5 x VDD sign-off run put 2.226 V gate-drain on the input stage of the off-path
+  buf_16 (x0 of the kit's extracted cell) at ff_cold and 2.223 V at ff_hot, with an input edge
+  inside a +200 mV VDD bounce (disturb bench), and 2.228 V at ss with VDD 1.98 V and -40 C in
+  the crossings run. The driver's own devices stayed at 2.07 V.
+- Cause: the buffer runs from the driver's filtered copy of VDD, but its input is the
+  sequencer NAND2's output, which runs from VDD itself. During the bounce that output sits at
+  2.18 V and overshoots it by about 50 mV at an edge, the cause of the 4 x VDD row's miss in
+  buf_8.
+- Attempts (``signoff sim`` of the disturb bench at ff_cold and ff_hot, extracted core and kit
+  cells), a res_high_po of 0.35 um width between gated_n and the buffer's input:
+
+  1. 1 kOhm: 2.210 V at ff_hot.
+  2. 3 kOhm: 2.202 V at ff_hot, delay 1.062 and 1.161 ns at ss_cold (from 1.011 and 1.142 ns).
+  3. 6 kOhm: 2.193 V at ff_hot.
+  4. 10 kOhm: 2.184 V at ff_hot and 2.180 V at ff_cold, where the worst is now the bounced VDD
+     itself at the input (2.18 V); delay 1.213 and 1.245 ns at ss_cold, distortion 0.038 ns.
+
+- Fix: attempt 4 in the top cell. It costs 0.1 to 0.2 ns of the 1.5 ns delay rows at ss_cold.
+  The same filter in front of the 4 x VDD buf_8 would take buf_8 off that mode's disturb row,
+  but that row stays missed in the sequencer's flops, and the 4 x VDD mode is left as it was.
