@@ -237,8 +237,9 @@ stack bias with a capacitor on out, and F1 to F4 from a review of the 5 x VDD pl
        under the bounce, and the off-path kit buffer.
      - serious
      - The 5 x VDD stress rows cover every IP device but the sequencer's kit cells, which are
-       judged at 4 x VDD. The driver runs from filtered supplies in both modes. A kit buffer
-       that misses only under the bounce is named with its figure in the pending list.
+       judged at 4 x VDD. The driver runs from filtered supplies in both modes. At 5 x VDD the
+       kit buf_16 also takes its input through 10 kOhm, which cuts the NAND2's overshoot of the
+       bounced VDD (2.23 V before, at most 2.18 V after, in the buffer's input stage).
      - stress_disturb_peak of the 5 x VDD configuration at ff_cold and ff_hot, with the
        driver's own figure in the disturb bench's block lines.
    * - F4

@@ -146,19 +146,22 @@ Sign-off run
 The edges bench of the 5 x VDD sign-off configuration prints its own stage delays, with the
 extracted core and the kit cells from their extracted layouts. Its stages end at other
 nodes: the coupling stage runs from drive_off to q and the output stage from q to ``gate``,
-and rise and fall name the input edge. At ss_cold (``signoff run signoff/watlift5.toml`` of
-2026-12-21, the run that the README's 5 x VDD table names):
+and rise and fall name the input edge. Since the table above was made, a 10 kOhm resistor
+feeds the buffer's input (the design failures note, section Kit buf_16's input stage over
+2.2 V under the VDD bounce), so the buffer row now holds that filter too. At ss_cold, from the
+sign-off run of ``.ci/run`` in a fresh clone of commit 9316802 (2026-12-21):
 
 =================================  =========  =========
 Stage                              Rise (ns)  Fall (ns)
 =================================  =========  =========
-NAND2, in to gated_n               0.072      0.142
-buf_16, gated_n to drive_off       0.224      0.233
-Inverter, drive_off to drive_on    0.048      0.056
-Coupling, drive_off to q           0.064      0.014
-Output, q to gate                  0.712      0.691
-Delay, in to gate                  1.011      1.142
+NAND2, in to gated_n               0.042      0.077
+10 kOhm and buf_16, to drive_off   0.382      0.441
+Inverter, drive_off to drive_on    0.050      0.060
+Coupling, drive_off to q           0.068      0.020
+Output, q to gate                  0.717      0.710
+Delay, in to gate                  1.213      1.245
 =================================  =========  =========
 
-The extracted kit cells add 0.03 to 0.04 ns to buf_16 and up to 0.02 ns to the NAND2 against the
-scratch table above, and the whole delay stays 0.36 ns inside the 1.5 ns row.
+The NAND2 is faster than in the scratch table because the resistor hides the buffer's input
+from it. The filter and the extracted kit cells together add 0.19 to 0.25 ns to the buffer row,
+and the whole delay stays 0.25 ns inside the 1.5 ns row and within the 1.3 ns target.

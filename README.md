@@ -76,7 +76,7 @@ The second mode moves the switch gate between VDD4 (4 x VDD) and VH (5 x VDD, 8.
 | Stack bias | `cells/watlift5_stack.spice` | vdd4 vh vss gate n1 n2 n3 n4 out g2 g3 g4 g5 |
 | Load (benches only) | `benches/load_switch5.spice` | gate g2 g3 g4 g5 vh_load out n1 n2 n3 n4 |
 
-The coupler adds one MIM stage in front of the core. Each side has one cap_mim_m3_1 C0 of 0.66 pF with its bottom plate on the drive node, and its far node x is held at tap2 through Rx (60 kOhm). The core is the 4 x VDD core drawn a second time with larger Ca and Cb (186 fF each), its middle nodes on tap3 through Rmid (134 kOhm), its NMOS p-wells at VDD4 and its deep n-well at VH. At rest with VDD 1.98 V, C0 holds 2 x VDD less its drive level, Ca holds VDD and Cb VDD to 2 x VDD, so no MIM holds more than 3.96 V. A kit buf_16 on the off path and an on inverter three times wider than at 4 x VDD keep the two drive edges within 0.07 ns of each other at ss_cold. The stage delays at ss_cold that set these sizes are in the 5 x VDD stage delays note (`doc/stage_delays_5x.rst`).
+The coupler adds one MIM stage in front of the core. Each side has one cap_mim_m3_1 C0 of 0.66 pF with its bottom plate on the drive node, and its far node x is held at tap2 through Rx (60 kOhm). The core is the 4 x VDD core drawn a second time with larger Ca and Cb (186 fF each), its middle nodes on tap3 through Rmid (134 kOhm), its NMOS p-wells at VDD4 and its deep n-well at VH. At rest with VDD 1.98 V, C0 holds 2 x VDD less its drive level, Ca holds VDD and Cb VDD to 2 x VDD, so no MIM holds more than 3.96 V. A kit buf_16 on the off path and an on inverter three times wider than at 4 x VDD keep the two drive edges within 0.07 ns of each other at ss_cold. The buf_16 takes its input through 10 kOhm, because the sequencer's NAND2 runs from VDD itself and overshoots a bounced VDD, which took the buffer's input stage to 2.23 V. The filter costs 0.1 to 0.2 ns at ss_cold. The stage delays at ss_cold that set these sizes are in the 5 x VDD stage delays note (`doc/stage_delays_5x.rst`).
 
 The divider has five equal 300 kOhm segments with stacked MIM shunts. In a rail ramp pg is low, so both C0 charge from tap2 in the same direction, and the three segments above tap2 carry 1.6 pF more MIM each to keep every tap on its share of VH. The taps are within 7 mV of their shares at release after the 1 us ramp, and within 37 mV under the 2 ns slew.
 
@@ -86,11 +86,11 @@ The 5 x VDD core is drawn by `layout/watlift5_core.tcl`, which sets the cell nam
 
 ![5 x VDD core layout](doc/core5_layout.png)
 
-VDD4 may trail its share of VH by up to 0.2 V during a ramp: the 1 us ramp bench drives it so, and every row holds there.
+VDD4 may trail its share of VH by up to 0.2 V during a ramp. The 1 us ramp bench drives it so, and every row holds there. VDD4 must also sink current, because the stack bias holds n1 at VDD4 while the switch is off.
 
 ## Results
 
-All figures come from the sign-off run of `.ci/run` in a fresh clone of commit c01ad74 on 2026-12-21, which runs `signoff run signoff/watlift_core.toml` (SIGNOFF PASS) and `signoff run signoff/watlift.toml` (SIGNOFF OPEN, every miss in the pending list, four planted faults caught). Every transistor bench simulates the core from its extracted layout (Magic, capacitance only) at all five corners and in both mismatch runs, and the kit cells of the sequencer, the off-path buf_8 and the bench's inv_1 from the kit's layouts extracted the same way. The driver's inverter, the bias divider, the stack bias and the load switch stay schematic, so signoff labels each row "on the schematic" and lists those blocks in its notes. The source column says which figures come from the model, the RTL, the routed layout or the stack bias's own bench. Each row is the worst over tt, ss_cold, ss_hot, ff_cold and ff_hot unless it names one. The datasheet (`doc/datasheet.rst`) has every row at every corner.
+All figures come from the sign-off run of `.ci/run` in a fresh clone of commit 9316802 on 2026-12-21, which runs `signoff run signoff/watlift_core.toml` (SIGNOFF PASS) and `signoff run signoff/watlift.toml` (SIGNOFF OPEN, every miss in the pending list, four planted faults caught). Its tables for this mode, written by `make datasheet`, are identical to those of the run of commit c01ad74. Every transistor bench simulates the core from its extracted layout (Magic, capacitance only) at all five corners and in both mismatch runs, and the kit cells of the sequencer, the off-path buf_8 and the bench's inv_1 from the kit's layouts extracted the same way. The driver's inverter, the bias divider, the stack bias and the load switch stay schematic, so signoff labels each row "on the schematic" and lists those blocks in its notes. The source column says which figures come from the model, the RTL, the routed layout or the stack bias's own bench. Each row is the worst over tt, ss_cold, ss_hot, ff_cold and ff_hot unless it names one. The datasheet (`doc/datasheet.rst`) has every row at every corner.
 
 | Row | Limit | tt | Worst | Source | Status |
 |---|---|---|---|---|---|
@@ -174,20 +174,19 @@ The specification's stress rows miss only in the VDD-domain kit cells. A node in
 
 `make crossings` ran function, edges, ramp_1us, disturb and coupling at ten corner crossings with `signoff sim`, on the extracted core and the routed sequencer (the Corner crossings note, written from signoff's own output). Every function, delay, distortion, ramp, disturbance, coupling, tap-drift and drop row is met there. The specification's stress rows miss in kit cells, worst 2.47 V in disturb at ss with VDD 1.98 V and -40 C. The switch and stack rows miss at two crossings: 2.23 V on P4 at turn-on at ss with VDD 1.98 V and -40 C, and a steady margin of -0.032 V on P1 after the 20 ns pulse at ff and 125 C with the passives high. Both are in the pending list.
 
-The last CI run took 11.5 minutes of wall time on 8 cores, of which the sequencer's flow takes about 1.5 minutes.
+The CI run of 9316802 took 21.3 minutes of wall time on 8 cores for both modes, of which the sequencer's flow takes about 1.5 minutes.
 
 ### 5 x VDD mode
 
-All figures come from `signoff run signoff/watlift5.toml` on the working tree of 2026-12-21 (SIGNOFF FAIL before the pending rows below were written, five rows missed), and `signoff run signoff/watlift5_core.toml` gives SIGNOFF PASS (DRC, LVS and the core's own coupling rows, 0.761 to 0.805). Every transistor bench simulates the 5 x VDD core from its extracted layout and the kit cells from their extracted layouts, and the driver, coupler, divider, stack bias and load switch stay schematic. The rows are the project's own, at the specification's limits, at every corner unless named. The stress rows take in every device of the IP but the sequencer's kit cells, which are the same cells on the same VDD as at 4 x VDD and are judged there. The datasheet (`doc/datasheet.rst`) has every row at every corner.
+All figures come from the sign-off run of `.ci/run` in a fresh clone of commit 9316802 on 2026-12-21, which runs `signoff run signoff/watlift5_core.toml` (SIGNOFF PASS: DRC, LVS and the core's own coupling rows, 0.761 to 0.805) and `signoff run signoff/watlift5.toml` (SIGNOFF OPEN, 49 of 53 rows met, every miss in the pending list, the planted fault caught). Every transistor bench simulates the 5 x VDD core from its extracted layout and the kit cells from their extracted layouts, and the driver, coupler, divider, stack bias and load switch stay schematic. The rows are the project's own, at the specification's limits, at every corner unless named. The stress rows take in every device of the IP but the sequencer's kit cells, which are the same cells on the same VDD as at 4 x VDD and are judged there. The datasheet (`doc/datasheet.rst`) has every row at every corner.
 
 | Row | Limit | tt | Worst | Source | Status |
 |---|---|---|---|---|---|
 | function_typical, function (bit errors) | 0 | 0 | 0 at every corner | extracted core | met |
-| delay_rise, delay_fall | 1.5 ns | 0.623, 0.703 ns | 1.011, 1.142 ns (ss_cold) | extracted core | met |
-| distortion | 0.5 ns | 0.080 ns | 0.133 ns (ss_cold) | extracted core | met |
-| distortion_mismatch (30 samples, tt) | 0.5 ns | | 0.093 ns | extracted core | met |
-| stress peak, edges, 1 us and 10 us ramps | 2.2 V | 1.91, 2.00, 1.88 V | 2.18 V (ramp_1us, ff_cold) | extracted core | met |
-| stress peak, disturb | 2.2 V | 2.04 V | 2.23 V (ff_cold), the kit buf_16's input stage | extracted core | missed, pending |
+| delay_rise, delay_fall | 1.5 ns | 0.808, 0.842 ns | 1.213, 1.245 ns (ss_cold) | extracted core | met |
+| distortion | 0.5 ns | 0.034 ns | 0.052 ns (ss_hot) | extracted core | met |
+| distortion_mismatch (30 samples, tt) | 0.5 ns | | 0.050 ns | extracted core | met |
+| stress peak, edges, 1 us and 10 us ramps, disturb | 2.2 V | 1.91, 2.00, 1.87, 2.00 V | 2.18 V (ramp_1us, ff_cold, and disturb, ff_hot) | extracted core | met |
 | stress settled margin, edges, ramps, disturb | 0 V | +0.084 V | +0.061 V (ff_hot) | extracted core | met |
 | switch peak, edges, 1 us and 10 us ramps, disturb | 2.2 V | 1.92, 2.00, 1.91, 1.94 V | 2.18 V (ramp_1us, ff_cold) | extracted core | met |
 | switch settled margin, edges, ramps, disturb | 0 V | +0.081 V | +0.005 V (edges, ss_cold) | extracted core | met |
@@ -207,11 +206,11 @@ All figures come from `signoff run signoff/watlift5.toml` on the working tree of
 | tap_drift_burst, tap_drift_1mhz | 0.1 V | 0.7, 5.4 mV | 2.4 mV (ss_cold), 9.6 mV (ss_cold) | extracted core | met |
 | tap_error_release, tap_error_slew | 0.1 V | 4.6, 33 mV | 7.3 mV (ff_cold), 37 mV (ss_cold) | extracted core | met |
 | coupling_q, coupling_qb | 0.65 to 0.85 | 0.793, 0.769 | 0.745 (qb, ff_hot) to 0.812 (q, ss_hot) | extracted core | met |
-| delay stretch rows | 0.6 ns | 0.703 ns | 1.142 ns (ss_cold) | extracted core | missed (stretch) |
+| delay stretch rows | 0.6 ns | 0.842 ns | 1.245 ns (ss_cold) | extracted core | missed (stretch) |
 
-The planted fault of the mode, the core's middle-node port wired to tap2, puts 3 x VDD on each Cb and is caught by mim_switching_peak. The disturb row misses only in the kit buf_16, whose input is the kit NAND2's output on the bounced VDD, the cause of the 4 x VDD row; the driver's own devices stay at 2.07 V. The capacitive-load rows miss for the reason given in the section above. Each stands in `signoff/pending` with its figure.
+The planted fault of the mode, the core's middle-node port wired to tap2, puts 3 x VDD on each Cb and is caught by mim_switching_peak. Under the bounce the worst IP device is the kit buf_16's input stage at the bounced VDD itself (2.18 V), and the driver's own devices stay at 2.07 V. Only the capacitive-load rows miss, for the reason given in the section above, and each stands in `signoff/pending` with its figure.
 
-`make crossings5` ran function, edges, ramp_1us, disturb and coupling at the same ten crossings with `signoff sim` (the Corner crossings of the 5 x VDD mode note, `doc/crossings5.rst`, run of 2026-12-21 on the extracted core). Every row is met there but the disturb stress row, which misses in the kit buf_16's input stage as at the sign-off corners (2.23 V at ss with VDD 1.98 V and -40 C), and the stretch delay rows. The closest switch figures are 2.18 V at ss with VDD 1.98 V and -40 C and a settled margin of +0.014 V at sf_cold. The stack bias block run note (`make stack5-block`, run of 2026-12-21, schematic) gives every device's worst pair at ss_cold, at ss with VDD 1.98 V and -40 C and at ff_hot with the passives high, with 0 and 100 pF on `out`.
+`make crossings5` ran function, edges, ramp_1us, disturb and coupling at the same ten crossings with `signoff sim` (the Corner crossings of the 5 x VDD mode note, `doc/crossings5.rst`, run of 2026-12-21 on the extracted core). Every row is met there but the stretch delay rows (1.27 ns at ss_cold with the passives high). The closest figures are 2.18 V on the switch and 2.19 V in the kit buf_16 at ss with VDD 1.98 V and -40 C, and a settled margin of +0.014 V at sf_cold. The stack bias block run note (`make stack5-block`, run of 2026-12-21, schematic) gives every device's worst pair at ss_cold, at ss with VDD 1.98 V and -40 C and at ff_hot with the passives high, with 0 and 100 pF on `out`.
 
 ## Tools
 
