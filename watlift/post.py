@@ -70,11 +70,10 @@ LIMITED_PAIRS = ["gs", "gd", "bs"]
 
 
 class Corner:
-    def __init__(self, environment=os.environ, mode=None):
-        mode = mode or MODE
+    def __init__(self, environment=os.environ):
         try:
             self.vdd = float(environment["SIGNOFF_VDD"])
-            self.low = float(environment[f"SIGNOFF_{mode.low.upper()}"])
+            self.low = float(environment[f"SIGNOFF_{MODE.low.upper()}"])
             self.vh = float(environment["SIGNOFF_VH"])
             self.folder = environment["SIGNOFF_DIR"]
         except KeyError as missing:
@@ -360,7 +359,8 @@ def ramp(raw, corner):
     steady = []
     worst_deviation = None
     follow = {}
-    releases = []
+    strays, release_errors = [], {}
+    share = len(MODE.taps) / (len(MODE.taps) + 1)
     for copy, level in (("xlow", "low"), ("xhigh", "high")):
         pg = raw.node(f"{copy}.pg")
         pg_rise = first_crossing(time, pg, corner.vdd / 2, "rise")
@@ -376,29 +376,24 @@ def ramp(raw, corner):
                                     corner.vdd / 2, raw.node(f"{copy}.gate"), target,
                                     0.1 * corner.vdd, end=time[-1])
 
-        steady += quiet_windows(raw, corner, [copy], rail_end(raw, corner, copy) + RAIL_SETTLE)
+        ramp_end = rail_end(raw, corner, copy)
+        steady += quiet_windows(raw, corner, [copy], ramp_end + RAIL_SETTLE)
+
+        # How far the latch's lower rail strays from its share of VH while the rails ramp
+        stray = share * raw.node(f"{copy}.vh") - raw.node(f"{copy}.{MODE.low}")
+        strays.append(float(np.max(window(time, np.abs(stray), 0.0, ramp_end)[1])))
+
         release = first_crossing(time, raw.node(f"{copy}.ready"), corner.vdd / 2, "rise")
         if release is None:
             raise MeasureError(f"the sequencer of {copy} never released the input")
-        releases.append((copy, release))
+        (tap, _), error = worst_tap_error(raw, copy, [(release, release)])
+        release_errors[f"{copy}.{tap}"] = error
 
     print_figure("gate_deviation_v", worst_deviation.value)
     print(f"worst gate deviation at {worst_deviation.time / US:.3f} us")
     print_figure("follow_low_us", follow["low"])
     print_figure("follow_high_us", follow["high"])
-    # How far the latch's lower rail strays from its share of VH while the rails ramp
-    share = len(MODE.taps) / (len(MODE.taps) + 1)
-    strays = []
-    for copy in ("xlow", "xhigh"):
-        stray = share * raw.node(f"{copy}.vh") - raw.node(f"{copy}.{MODE.low}")
-        _, ramping = window(time, np.abs(stray), 0.0, rail_end(raw, corner, copy))
-        strays.append(float(np.max(ramping)))
     print_figure("rail_tracking_v", max(strays))
-
-    release_errors = {}
-    for copy, release in releases:
-        (tap, _), error = worst_tap_error(raw, copy, [(release, release)])
-        release_errors[f"{copy}.{tap}"] = error
     tap, error = worst_max_entry(release_errors)
     print_figure("tap_error_release_v", error)
     print(f"worst of tap_error_release_v: {tap}")
