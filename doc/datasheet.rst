@@ -109,7 +109,7 @@ Results
 
 .. include:: datasheet_results.rst
 
-The table above is the sign-off run of ``.ci/run`` in a fresh clone of commit 9316802 on 2026-12-21 (``signoff run signoff/watlift.toml``), written into this folder by ``make datasheet``. Every transistor bench simulates the core from its extracted layout (Magic, capacitance only) and the kit cells of the sequencer, the off-path buffer and the bench's inv_1 from the kit's layouts extracted the same way. The driver's inverter, the bias divider, the stack bias and the load switch stay schematic, with junction areas and estimated wire loads. The source column says "extracted core" for those figures, and "schematic block" for the stack bias's own bench, which has no core. Mismatch rows give the worst of their samples under tt. The rows after the specification's are the project's own. The stack rows hold the core, the bias, the stack bias, switch P1 and P2's gate pairs to the specification's stress limits, and the switch rows hold every pair of P1 to P4 to them.
+The table above is the sign-off run of ``.ci/run`` in a fresh clone of commit cca433d on 2026-12-21 (``signoff run signoff/watlift.toml``), written into this folder by ``make datasheet``. Every transistor bench simulates the core from its extracted layout (Magic, capacitance only) and the kit cells of the sequencer, the off-path buffer and the bench's inv_1 from the kit's layouts extracted the same way. The driver's inverter, the bias divider, the stack bias and the load switch stay schematic, with junction areas and estimated wire loads. The source column says "extracted core" for those figures, and "schematic block" for the stack bias's own bench, which has no core. Mismatch rows give the worst of their samples under tt. The rows after the specification's are the project's own. The stack rows hold the core, the bias, the stack bias, switch P1 and P2's gate pairs to the specification's stress limits, and the switch rows hold every pair of P1 to P4 to them.
 
 The drawn core measures 61.3 um x 82.4 um (5050 um2), and the routed sequencer 45 um x 45 um. Figures that no row names, from the same run:
 
@@ -207,7 +207,7 @@ The stack bias's block bench at tt (stack bias, divider and switch with its 5 mA
 
 .. include:: datasheet5_results.rst
 
-The table above is the sign-off run of ``.ci/run`` in a fresh clone of commit 9316802 on 2026-12-21 (``signoff run signoff/watlift5.toml``), written into this folder by ``make datasheet5``. Every transistor bench simulates the 5 x VDD core from its extracted layout (65.1 um x 76.8 um) and the kit cells from their extracted layouts, and the driver, coupler, divider, stack bias and load switch stay schematic. The stress rows take in every device of the IP but the sequencer's kit cells, which are judged in the 4 x VDD mode. Under the VDD bounce the kit buf_16 takes its input through 10 kOhm, so its input stage stays at the bounced VDD itself (2.18 V at ff_hot). Only the four capacitive-load rows miss, and they stand in ``signoff/pending``.
+The table above is the sign-off run of ``.ci/run`` in a fresh clone of commit cca433d on 2026-12-21 (``signoff run signoff/watlift5.toml``), written into this folder by ``make datasheet5``. Every transistor bench simulates the 5 x VDD core from its extracted layout (65.1 um x 76.8 um) and the kit cells from their extracted layouts, and the driver, coupler, divider, stack bias and load switch stay schematic. The stress rows take in every device of the IP but the sequencer's kit cells, which are judged in the 4 x VDD mode. Under the VDD bounce the kit buf_16 takes its input through 10 kOhm, so its input stage stays at the bounced VDD itself (2.18 V at ff_hot). Only the four capacitive-load rows miss, and they stand in ``signoff/pending``.
 
 Unmet figures
 -------------

@@ -90,7 +90,7 @@ VDD4 may trail its share of VH by up to 0.2 V during a ramp. The 1 us ramp bench
 
 ## Results
 
-All figures come from the sign-off run of `.ci/run` in a fresh clone of commit 9316802 on 2026-12-21, which runs `signoff run signoff/watlift_core.toml` (SIGNOFF PASS) and `signoff run signoff/watlift.toml` (SIGNOFF OPEN, every miss in the pending list, four planted faults caught). Its tables for this mode, written by `make datasheet`, are identical to those of the run of commit c01ad74. Every transistor bench simulates the core from its extracted layout (Magic, capacitance only) at all five corners and in both mismatch runs, and the kit cells of the sequencer, the off-path buf_8 and the bench's inv_1 from the kit's layouts extracted the same way. The driver's inverter, the bias divider, the stack bias and the load switch stay schematic, so signoff labels each row "on the schematic" and lists those blocks in its notes. The source column says which figures come from the model, the RTL, the routed layout or the stack bias's own bench. Each row is the worst over tt, ss_cold, ss_hot, ff_cold and ff_hot unless it names one. The datasheet (`doc/datasheet.rst`) has every row at every corner.
+All figures come from the sign-off run of `.ci/run` in a fresh clone of commit cca433d on 2026-12-21, which runs `signoff run signoff/watlift_core.toml` (SIGNOFF PASS) and `signoff run signoff/watlift.toml` (SIGNOFF OPEN, every miss in the pending list, four planted faults caught). Its tables for this mode, written by `make datasheet`, are identical to those of the run of commit c01ad74. Every transistor bench simulates the core from its extracted layout (Magic, capacitance only) at all five corners and in both mismatch runs, and the kit cells of the sequencer, the off-path buf_8 and the bench's inv_1 from the kit's layouts extracted the same way. The driver's inverter, the bias divider, the stack bias and the load switch stay schematic, so signoff labels each row "on the schematic" and lists those blocks in its notes. The source column says which figures come from the model, the RTL, the routed layout or the stack bias's own bench. Each row is the worst over tt, ss_cold, ss_hot, ff_cold and ff_hot unless it names one. The datasheet (`doc/datasheet.rst`) has every row at every corner.
 
 | Row | Limit | tt | Worst | Source | Status |
 |---|---|---|---|---|---|
@@ -174,11 +174,11 @@ The specification's stress rows miss only in the VDD-domain kit cells. A node in
 
 `make crossings` ran function, edges, ramp_1us, disturb and coupling at ten corner crossings with `signoff sim`, on the extracted core and the routed sequencer (the Corner crossings note, written from signoff's own output). Every function, delay, distortion, ramp, disturbance, coupling, tap-drift and drop row is met there. The specification's stress rows miss in kit cells, worst 2.47 V in disturb at ss with VDD 1.98 V and -40 C. The switch and stack rows miss at two crossings: 2.23 V on P4 at turn-on at ss with VDD 1.98 V and -40 C, and a steady margin of -0.032 V on P1 after the 20 ns pulse at ff and 125 C with the passives high. Both are in the pending list.
 
-The CI run of 9316802 took 21.3 minutes of wall time on 8 cores for both modes, of which the sequencer's flow takes about 1.5 minutes.
+The CI run of cca433d took 17.9 minutes of wall time on 8 cores for both modes, of which the sequencer's flow takes about 1.5 minutes.
 
 ### 5 x VDD mode
 
-All figures come from the sign-off run of `.ci/run` in a fresh clone of commit 9316802 on 2026-12-21, which runs `signoff run signoff/watlift5_core.toml` (SIGNOFF PASS: DRC, LVS and the core's own coupling rows, 0.761 to 0.805) and `signoff run signoff/watlift5.toml` (SIGNOFF OPEN, 49 of 53 rows met, every miss in the pending list, the planted fault caught). Every transistor bench simulates the 5 x VDD core from its extracted layout and the kit cells from their extracted layouts, and the driver, coupler, divider, stack bias and load switch stay schematic. The rows are the project's own, at the specification's limits, at every corner unless named. The stress rows take in every device of the IP but the sequencer's kit cells, which are the same cells on the same VDD as at 4 x VDD and are judged there. The datasheet (`doc/datasheet.rst`) has every row at every corner.
+All figures come from the sign-off run of `.ci/run` in a fresh clone of commit cca433d on 2026-12-21, which runs `signoff run signoff/watlift5_core.toml` (SIGNOFF PASS: DRC, LVS and the core's own coupling rows, 0.761 to 0.805) and `signoff run signoff/watlift5.toml` (SIGNOFF OPEN, 49 of 53 rows met, every miss in the pending list, the planted fault caught). Every transistor bench simulates the 5 x VDD core from its extracted layout and the kit cells from their extracted layouts, and the driver, coupler, divider, stack bias and load switch stay schematic. The rows are the project's own, at the specification's limits, at every corner unless named. The stress rows take in every device of the IP but the sequencer's kit cells, which are the same cells on the same VDD as at 4 x VDD and are judged there. The datasheet (`doc/datasheet.rst`) has every row at every corner.
 
 | Row | Limit | tt | Worst | Source | Status |
 |---|---|---|---|---|---|
