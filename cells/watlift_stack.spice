@@ -1,8 +1,8 @@
 .subckt watlift_stack vdd3 vh vss gate n1 n2 n3 out g2 g3 g4
 * Every device sits between nodes that are at most VDD apart in both switch states, and no
 * device reaches a divider tap. The NMOS p-wells sit in a deep n-well at VH, each tied to
-* its source. With the switch off each gate is tied to its own source, and the equalising
-* MIMs of the switch place the inner nodes at the taps.
+* its source but xh1's. With the switch off each gate is tied to its own source, n1 is held at
+* VDD3, and the equalising MIMs of the switch place the lower inner nodes at the taps.
 
 * STATE
 * gate_nb is the switch state, VDD3 off and VH on. gate_n is the same state with its pull-up
@@ -12,6 +12,12 @@ xbp gate_nb gate vh vh sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 p
 xbn gate_nb gate vdd3 vdd3 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ as xbp
 xsp gate_n gate n1 n1 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak, so gate_n trails n1's 0.3 ns rise
 xsn gate_n gate vdd3 vdd3 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ about 50 ps fall, so the lifts start with P1's turn-off
+
+* N1 RESTORE
+* With the switch off, xh1 ties n1 to VDD3, the level of tap3, so P1 holds VDD however far out
+* has risen before the turn-off and however slowly it falls. Its body is on VDD3 because n1 sits
+* VDD above it while the switch is on.
+xh1 vdd3 gate n1 vdd3 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as at 5 x VDD, n1 back within about 50 ns of turn-off
 
 * G2
 * Turning off, xa2n lifts g2 from the switch gate itself, a threshold short of n1, and xa2

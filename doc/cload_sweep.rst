@@ -19,40 +19,40 @@ Figures
 Stack bias
 ----------
 
-The stack bias was ``cells/watlift_stack.spice`` as committed in 4e4218374871 (SHA-256 beginning 04e43ed8eda2).
+The stack bias was ``cells/watlift_stack.spice`` with changes over commit 11b694e73701 that were not committed, and the file's SHA-256 begins 4eb8a1173fd0.
 
 Results
 -------
 
-A device exceeds 2.2 V from 1 pF on (at ff_cold, ss_cold and tt), and the largest switch-device voltage is 6.60 V, at 1000 pF and ff_cold. The settled margin is negative at 1, 3, 10, 30, 100, 300 and 1000 pF.
+A device exceeds 2.2 V from 1 pF on (at ff_cold, ss_cold and tt), and the largest switch-device voltage is 6.60 V, at 1000 pF and ff_cold. The settled margin is negative at 30, 100, 300 and 1000 pF.
 
 ======  =======  ======  ======  ======  ======  ==========  ==============  =================  =====================  =========  =========  ============
 C (pF)  Corner   P1 (V)  P2 (V)  P3 (V)  P4 (V)  Switch (V)  Stack bias (V)  Switch margin (V)  Stack-bias margin (V)  Rise (ns)  Fall (ns)  Status
 ======  =======  ======  ======  ======  ======  ==========  ==============  =================  =====================  =========  =========  ============
-0       tt       1.795   1.957   1.986   1.992   1.992       2.040           0.029              0.029                  1.1        6.2        within 2.2 V
-0       ss_cold  1.616   1.795   1.905   2.004   2.004       2.004           0.009              0.009                  2.0        4.2        within 2.2 V
-0       ff_cold  2.042   2.146   2.160   2.134   2.160       2.194           0.019              0.019                  0.8        8.3        within 2.2 V
-1       tt       1.841   2.032   2.200   2.447   2.447       2.447           0.029              0.029                  1.4        9.4        over 2.2 V
-1       ss_cold  1.615   1.888   2.144   2.491   2.491       2.491           0.010              0.010                  2.9        6.6        over 2.2 V
-1       ff_cold  2.124   2.221   2.367   2.580   2.580       2.580           -0.044             -0.044                 1.1        12.3       over 2.2 V
-3       tt       1.938   2.104   2.431   3.073   3.073       3.073           -0.038             -0.038                 2.1        16.0       over 2.2 V
-3       ss_cold  1.614   1.955   2.379   3.155   3.155       3.155           0.014              0.014                  4.7        11.5       over 2.2 V
-3       ff_cold  2.235   2.288   2.604   3.202   3.202       3.202           -0.155             -0.155                 1.5        20.2       over 2.2 V
-10      tt       2.109   2.176   2.705   4.120   4.120       4.120           -0.209             -0.209                 4.7        38.9       over 2.2 V
-10      ss_cold  1.614   2.025   2.649   4.197   4.197       4.197           0.033              0.033                  11.2       28.7       over 2.2 V
-10      ff_cold  2.408   2.358   2.898   4.290   4.290       4.290           -0.328             -0.328                 3.3        48.1       over 2.2 V
-30      tt       2.262   2.208   2.861   5.003   5.003       5.003           -0.362             -0.362                 12.1       104.4      over 2.2 V
-30      ss_cold  1.640   2.056   2.799   5.161   5.161       5.161           -1.172             -1.172                 30.0       77.7       over 2.2 V
-30      ff_cold  2.530   2.384   3.071   5.214   5.214       5.214           -0.450             -0.450                 8.5        127.9      over 2.2 V
-100     tt       2.324   2.220   2.934   5.773   5.773       5.773           -1.635             -1.635                 38.8       333.8      over 2.2 V
-100     ss_cold  1.760   2.066   2.864   5.666   5.666       5.666           -2.665             -2.665                 97.2       249.4      over 2.2 V
-100     ff_cold  2.546   2.408   3.153   5.902   5.902       5.902           -0.970             -0.970                 27.3       406.6      over 2.2 V
-300     tt       2.291   2.224   2.956   6.070   6.070       6.070           -2.369             -2.369                 115.4      988.9      over 2.2 V
-300     ss_cold  1.832   2.069   2.885   5.783   5.783       5.783           -3.151             -3.151                 289.3      740.0      over 2.2 V
-300     ff_cold  2.510   2.411   3.177   6.349   6.349       6.349           -1.764             -1.764                 81.1       1202.8     over 2.2 V
-1000    tt       2.127   2.225   2.963   6.191   6.191       6.191           -2.287             -2.287                 383.3      3281.9     over 2.2 V
-1000    ss_cold  1.775   2.070   2.891   5.819   5.819       5.819           -3.588             -3.588                 961.8      2457.0     over 2.2 V
-1000    ff_cold  2.346   2.412   3.185   6.598   6.598       6.598           -1.437             -1.437                 269.4      3989.7     over 2.2 V
+0       tt       1.895   1.896   1.927   1.942   1.942       2.042           0.084              0.084                  1.1        5.9        within 2.2 V
+0       ss_cold  1.661   1.746   1.860   1.973   1.973       1.973           0.057              0.057                  2.0        3.9        within 2.2 V
+0       ff_cold  2.103   2.076   2.091   2.087   2.103       2.192           0.070              0.070                  0.8        8.4        within 2.2 V
+1       tt       1.919   1.992   2.153   2.405   2.405       2.405           0.084              0.084                  1.4        9.4        over 2.2 V
+1       ss_cold  1.683   1.852   2.109   2.468   2.468       2.468           0.057              0.057                  2.9        6.3        over 2.2 V
+1       ff_cold  2.116   2.164   2.312   2.538   2.538       2.538           0.069              0.069                  1.1        12.8       over 2.2 V
+3       tt       1.934   2.075   2.398   3.042   3.042       3.042           0.083              0.083                  2.1        16.4       over 2.2 V
+3       ss_cold  1.704   1.926   2.359   3.138   3.138       3.138           0.058              0.058                  4.7        11.4       over 2.2 V
+3       ff_cold  2.116   2.244   2.567   3.173   3.173       3.173           0.068              0.068                  1.5        21.3       over 2.2 V
+10      tt       1.921   2.150   2.689   4.104   4.104       4.104           0.081              0.081                  4.7        39.9       over 2.2 V
+10      ss_cold  1.712   1.992   2.639   4.190   4.190       4.190           0.059              0.059                  11.2       29.0       over 2.2 V
+10      ff_cold  2.088   2.335   2.873   4.268   4.268       4.268           0.068              0.068                  3.3        49.7       over 2.2 V
+30      tt       1.878   2.184   2.856   4.995   4.995       4.995           0.079              0.079                  12.1       105.7      over 2.2 V
+30      ss_cold  1.690   2.047   2.791   5.145   5.145       5.145           -1.057             -1.057                 30.0       78.3       over 2.2 V
+30      ff_cold  2.039   2.375   3.063   5.204   5.204       5.204           0.069              0.069                  8.5        129.7      over 2.2 V
+100     tt       1.832   2.212   2.931   5.773   5.773       5.773           -1.604             -1.604                 38.8       335.2      over 2.2 V
+100     ss_cold  1.651   2.061   2.865   5.666   5.666       5.666           -2.458             -2.458                 97.2       250.2      over 2.2 V
+100     ff_cold  2.003   2.391   3.152   5.904   5.904       5.904           -1.011             -1.011                 27.3       408.7      over 2.2 V
+300     tt       1.811   2.216   2.954   6.071   6.071       6.071           -2.321             -2.321                 115.4      990.1      over 2.2 V
+300     ss_cold  1.632   2.065   2.887   5.782   5.782       5.782           -2.928             -2.928                 289.3      741.0      over 2.2 V
+300     ff_cold  1.987   2.395   3.178   6.351   6.351       6.351           -1.807             -1.807                 81.1       1203.5     over 2.2 V
+1000    tt       1.805   2.217   2.961   6.191   6.191       6.191           -2.276             -2.276                 383.3      3281.2     over 2.2 V
+1000    ss_cold  1.627   2.066   2.895   5.818   5.818       5.818           -3.337             -3.337                 961.8      2457.9     over 2.2 V
+1000    ff_cold  1.988   2.397   3.188   6.598   6.598       6.598           -1.474             -1.474                 269.4      3985.2     over 2.2 V
 ======  =======  ======  ======  ======  ======  ==========  ==============  =================  =====================  =========  =========  ============
 
 .. image:: datasheet_cload.png

@@ -3,7 +3,7 @@ Watlift high-side level shifter
 
 Watlift takes a 1.8 V logic input to the gate of the top device of a stacked PMOS output switch, which swings between VDD3 (3 x VDD) and VH (4 x VDD), and drives the middle gates of that switch so that every device of the switch stays within its rating too. It is built from SKY130 1.8 V devices only, and no device sees more than VDD + 0.1 V in steady state or 2.2 V at any instant, except where the unmet figures below say so.
 
-Each input edge crosses the 3 x VDD gap through two MIM capacitors in series into a cross-coupled latch in a deep n-well at VH. The latch holds its state statically and powers up off, with the switch gate at VH. A two-inverter buffer drives the switch gate. The stack bias drives the switch's middle gates from the switch state and from the switch's own nodes, to VDD3 when the switch is on and to each device's own source when it is off, so that every device of the switch gets VDD of gate drive and holds no more than VDD. A compensated resistor and MIM divider across VH holds the coupling paths' middle nodes. A small sequencer holds the input off until power-good has been synchronised to a 1 MHz clock, so that release is at most an ordinary input edge.
+Each input edge crosses the 3 x VDD gap through two MIM capacitors in series into a cross-coupled latch in a deep n-well at VH. The latch holds its state statically and powers up off, with the switch gate at VH. A two-inverter buffer drives the switch gate. The stack bias drives the switch's middle gates from the switch state and from the switch's own nodes, to VDD3 when the switch is on and to each device's own source when it is off, and it holds n1 at VDD3 while the switch is off, so that every device of the switch gets VDD of gate drive and holds no more than VDD. A compensated resistor and MIM divider across VH holds the coupling paths' middle nodes. A small sequencer holds the input off until power-good has been synchronised to a 1 MHz clock, so that release is at most an ordinary input edge.
 
 Features:
 
@@ -12,8 +12,8 @@ Features:
 - Switch gate within 0.13 V of VH during 1 us and 10 us rail ramps.
 - No false toggle under 200 mV of VDD bounce or a 0.5 V rail slew in 2 ns.
 - Latch, capacitors and output buffer drawn in 61.3 um x 82.4 um.
-- Every device of a four-device stacked switch within both stress limits at every corner with a resistive load, with no gate charge returned to the divider, and a drop of at most 0.3 V at 5 mA.
-- A second mode for a switch gate between 4 x VDD and 5 x VDD and a five-device switch, with a delay of at most 1.25 ns and every device of the IP but the sequencer's kit cells, and every device of the switch, within both stress limits at every corner with a resistive load.
+- Every device of a four-device stacked switch within both stress limits at every corner with a resistive load of 0.05 to 5 mA and high input pulses of 3 ns or longer, with no gate charge returned to the divider, and a drop of at most 0.3 V at 5 mA.
+- A second mode for a switch gate between 4 x VDD and 5 x VDD and a five-device switch, with a delay of at most 1.25 ns and every device of the IP but the sequencer's kit cells, and every device of the switch, within both stress limits at every corner with a 5 mA resistive load and high input pulses of 3 ns or longer.
 
 Block diagram
 -------------
@@ -39,10 +39,10 @@ Block diagram
 Pins
 ----
 
-=========  =========  ======  ==========================  ============================================
+=========  =========  ======  ==========================  ===============================================================
 Pin        Direction  Domain  Level                       Function
-=========  =========  ======  ==========================  ============================================
-in         input      VDD     0 or VDD, 100 ps edges      logic input, high turns the switch on
+=========  =========  ======  ==========================  ===============================================================
+in         input      VDD     0 or VDD, 100 ps edges      logic input, high turns the switch on, high pulses of 3 ns or more
 pg         input      VDD     0 or VDD                    power-good, low clears the sequencer at once
 clk        input      VDD     0 or VDD, 1 MHz             sequencer clock
 ready      output     VDD     0 or VDD                    high once the input is released
@@ -50,7 +50,7 @@ gate       output     stack   VDD3 (on) or VH (off)       gate of the switch's t
 g2         output     stack   VDD3, or n1 when off        gate of the switch's second device
 g3         output     stack   VDD3, or n2 when off        gate of the third device
 g4         output     stack   VDD3, or n3 when off        gate of the fourth device
-n1         input      stack   tap3 (off) to VH (on)       switch node below the top device
+n1         inout      stack   tap3 (off) to VH (on)       switch node below the top device, held at VDD3 while off
 n2         input      stack   tap2 (off) to VH (on)       switch node below the second device
 n3         input      stack   tap1 (off) to VH (on)       switch node below the third device
 out        input      stack   0 (off) to VH (on)          switch output
@@ -61,14 +61,14 @@ vdd        supply     VDD     1.62 to 1.98 V              logic and capacitor dr
 vdd3       supply     stack   3 x VDD                     latch and buffer low rail
 vh         supply     stack   4 x VDD                     latch and buffer high rail, deep n-well
 vss        ground                                         substrate and logic ground
-=========  =========  ======  ==========================  ============================================
+=========  =========  ======  ==========================  ===============================================================
 
 Operating conditions
 --------------------
 
-=============================  ===================  ==========================================
+=============================  ===================  ====================================================
 Quantity                       Range                Note
-=============================  ===================  ==========================================
+=============================  ===================  ====================================================
 VDD                            1.62 to 1.98 V
 VDD3                           3 x VDD              4.86 to 5.94 V
 VH                             4 x VDD              6.48 to 7.92 V
@@ -76,8 +76,11 @@ Junction temperature           -40 to 125 C
 Rail ramp at power-up          1 us to 10 us        every stack rail ramps with VDD
 Input edges                    100 ps               through 50 Ohm
 Clock                          1 MHz
+High pulse on in               3 ns or longer       0.5 to 2 ns pulses fail, up to 3.1 V on P4
+Load on out                    0.05 to 5 mA         resistive, to VSS, run at 5, 1, 0.5 and 0.05 mA
+Capacitance on out             none                 fails from 1 pF on, up to 5.9 V with 100 pF
 Switch gate load               about 0.55 pF        P1 of 400 um, with the stack bias's inputs
-=============================  ===================  ==========================================
+=============================  ===================  ====================================================
 
 Operation
 ---------
@@ -86,7 +89,7 @@ While pg is low the sequencer's flops are cleared, ready is low and the input ca
 
 A rising input raises drive_on and lowers drive_off. Each edge steps the two latch nodes by k x VDD in opposite directions, with k between 0.65 and 0.85 over corners in the extracted core, and the latch regenerates and drives gate to VDD3 through the buffer. A falling input does the opposite. The off-path buf_8 and the on inverter run from RC-filtered copies of VDD inside the driver block (1.1 kOhm and 3.8 pF each), so that a 200 mV VDD bounce does not carry their outputs past 2.2 V.
 
-The stack bias follows the switch's own nodes. Turning on, g2 is pulled to VDD3 as soon as the switch gate falls, and g3 and g4 are passed VDD3 from the gate above as their sources rise, while the equalising MIMs carry the inner nodes up together with n1. Turning off, g2 is lifted towards n1 by the switch gate itself, the lift runs down to g3 and g4, every device of the switch stops within about 0.3 ns, and the MIMs divide the fall of out so that the inner nodes land at the taps. The plot shows the stack's own bench at tt (stack bias, divider, switch and 5 mA load, schematic), from the sign-off run below:
+The stack bias follows the switch's own nodes. Turning on, g2 is pulled to VDD3 as soon as the switch gate falls, and g3 and g4 are passed VDD3 from the gate above as their sources rise, while the equalising MIMs carry the inner nodes up together with n1. Turning off, g2 is lifted towards n1 by the switch gate itself, the lift runs down to g3 and g4, every device of the switch stops within about 0.3 ns, and the MIMs divide the fall of out so that the inner nodes land at the taps. A small NMOS gated by the switch gate then holds n1 at VDD3, so that P1 holds VDD however slowly a light load lets out fall. A high input pulse shorter than about 3 ns ends while out is still rising, with P4 already holding VH less out, and the lower inner nodes then stay above their taps for microseconds. Such pulses overstress P4 and are outside the operating conditions. The plot shows the stack's own bench at tt (stack bias, divider, switch and 5 mA load, schematic), from the sign-off run below:
 
 .. figure:: datasheet_switch.png
    :width: 80%
@@ -94,12 +97,12 @@ The stack bias follows the switch's own nodes. Turning on, g2 is pulled to VDD3 
 Application requirements
 ------------------------
 
-- The stacked switch is four pfet_01v8 of 400 um (l 0.15 um), each body tied to its source, with g2 to g4, n1 to n3 and out wired to the pins of the same name. The results below were simulated with this switch and a 5 mA load.
+- The stacked switch is four pfet_01v8 of 400 um (l 0.15 um), each body tied to its source, with g2 to g4, n1 to n3 and out wired to the pins of the same name. The results below were simulated with this switch and a 5 mA load, and the light-load bench with 1, 0.5 and 0.05 mA.
 - Equalising MIMs across the four devices, 8.5 pF across P1 and 7 pF across P4, 6 pF across P2 and P3. They make the inner nodes move together at an edge and divide the fall of out at turn-off. Without them the lower devices take VDD plus a threshold at turn-on.
 - Balancing resistors of about 1 MOhm across each device, so that the inner nodes stay at the tap voltages while the switch is off.
 - The switch is specified with no capacitance on ``out`` beyond its own devices' and the 5 mA load's. With a capacitor beside the load, the middle gates reach VDD3 before ``out`` has charged and P4 holds VH less ``out``: ``make cload-sweep`` (stack bias, divider and switch, schematic) puts 2.45 to 2.58 V on P4 with 1 pF, 4.1 to 4.3 V with 10 pF and 5.7 to 5.9 V with 100 pF at tt, ss_cold and ff_cold. A capacitive load is outside the range this IP is specified for.
 - The switch gate must only be driven by the IP. The stack bias passes VDD3 to each middle gate once its source has risen, so a turn-on slower than about 100 ns overstresses P4 (3.3 to 3.9 V with a 200 ns edge in the block run).
-- VDD3 must come through no more than 10 Ohm, with on-chip decoupling between VDD3 and VH as drawn in the core (1.8 pF of MIM over 4.8 pF of MOS capacitance). The benches feed VDD3 through 10 Ohm, and VDD and VH through 1 Ohm.
+- VDD3 must come through no more than 10 Ohm and must be able to sink current, because the stack bias holds n1 at VDD3 while the switch is off. It needs on-chip decoupling between VDD3 and VH as drawn in the core (1.8 pF of MIM over 4.8 pF of MOS capacitance). The benches feed VDD3 through 10 Ohm, and VDD and VH through 1 Ohm.
 - VDD, VDD3 and VH must ramp together at power-up, with pg low until they have settled.
 - Decoupling on the application side goes only between neighbouring rails (VDD3 to VH, or VDD to VSS), never across more than 2 x VDD, because no 1.8 V device or MIM may hold more.
 - The taps carry no load but Rmid. A load on them moves them.
@@ -213,7 +216,7 @@ Unmet figures
 -------------
 
 - Device stress in the VDD-domain kit cells. The specification's stress rows miss in the sequencer's kit flops (2.31 V peak at ff_cold, and a steady margin of -0.24 V at ss_cold) and, under the 200 mV bounce, in the kit flops and NAND2 (2.39 V at ff_cold). A clocked feedback node of every kit flop floats past its rail for half a clock period after a change of state. Four attempts are recorded in the design failures note, and the rows are marked out of reach. The stack devices (core, bias, stack bias, switch P1 and P2's gate pairs) and every pair of the switch are within both limits at every corner.
-- Corner crossings. At ss with VDD 1.98 V and -40 C, P4 takes 2.23 V at turn-on, and at ff and 125 C with the passives high P1's steady margin is -0.032 V after a 20 ns pulse (the corner crossings note).
+- Corner crossings. At ss with VDD 1.98 V and -40 C, P4 and the stack bias's xa3f and xa4p take 2.206 V at turn-on (the corner crossings note).
 - Delay stretch rows. 1.22 ns at ss_cold against the 0.6 ns stretch goal, with the larger switch gate and the filtered driver supplies. The 1.5 ns row is met.
 
 - Capacitive load on out. With 100 pF beside the 5 mA load the stack bench puts up to 5.90 V on P4 (ff_cold) at turn-on and leaves P4's gate-drain at 4.4 V after a short pulse, so the four capacitive-load rows miss at every corner. Seven gate laws that share VH less ``out`` among the devices are recorded in the design failures note. In scratch runs of the block the best of them keeps every switch device within 2.13 V at 0 and 100 pF at all five corners, but puts stack-bias devices at up to 2.37 V, misses the settled margin by up to 0.21 V and stresses its kick MIMs past 2 x VDD. The sweep below is from the shipped stack bias.

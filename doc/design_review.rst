@@ -7,7 +7,8 @@ R8 come from the first review of the plan, S1 and S2 from a second one, L1 to L3
 review of the landed whole circuit, read from its netlists, its sign-off run and its waveforms,
 L4 and L5 from a review of the landed model and logic, B1 to B8 from the review of the
 stack bias, the 5 x VDD mode and the drawing of every block, C1 from a run of the landed
-stack bias with a capacitor on out, and F1 to F4 from a review of the 5 x VDD plan.
+stack bias with a capacitor on out, F1 to F4 from a review of the 5 x VDD plan, and G1 from
+runs with short input pulses and light loads.
 
 .. list-table::
    :header-rows: 1
@@ -254,3 +255,9 @@ stack bias with a capacitor on out, and F1 to F4 from a review of the 5 x VDD pl
      - The switch rows of the 5 x VDD configuration in edges, both ramps and disturb, the stack
        bench's switch_block_peak and switch_block_steady, ``make stack5-block`` and
        ``make crossings5``.
+   * - G1
+     - A 0.5 to 2 ns input pulse, or a load under 5 mA, leaves the inner nodes off their taps
+       (up to 3.1 V on P4).
+     - serious
+     - xh1 holds n1 at VDD3 while off. Short pulses stay pending, 3 ns minimum.
+     - pulses and light_load benches.

@@ -839,3 +839,49 @@ Kit buf_16's input stage over 2.2 V under the VDD bounce
 - Fix: attempt 4 in the top cell. It costs 0.1 to 0.2 ns of the 1.5 ns delay rows at ss_cold.
   The same filter in front of the 4 x VDD buf_8 would take buf_8 off that mode's disturb row,
   but that row stays missed in the sequencer's flops, and the 4 x VDD mode is left as it was.
+
+Inner nodes off their taps after a short input pulse or with a light load
+-------------------------------------------------------------------------
+
+- Seen: single input pulses of 0.7 to 1.5 ns (``signoff sim`` of the pulses bench at tt,
+  extracted core, pulses from the shortest up) left P4 at 2.86 V, 3.00 V and 2.56 V, with the
+  settled margin at -1.09 V, and the stack bias's xa4p took the same pair. The light-load bench
+  at ff_cold put 2.32 V, 2.41 V and 2.40 V on P1 with 1, 0.5 and 0.05 mA, settled -0.23 to
+  -0.32 V, and the stack bias's xsp and xa2n took 2.32 to 2.41 V. At 5 x VDD the pulses bench at
+  tt gave 2.64 V on P5 after the 1 ns pulse and 2.39 V in xs4p.
+- Cause: with the switch off every middle gate sits on its own source, so only the equalising
+  MIMs and the 1 MOhm resistors place the inner nodes. At turn-off each device keeps the
+  drain-source it has, and the MIMs then add a share of the fall of out. The nodes land at the
+  taps only when every device holds almost nothing at turn-off and out falls the whole of VH.
+  A pulse that ends while out is still rising leaves P4 holding VH less out (about 2.2 V at the
+  turn-off of a 1 ns pulse at ss_cold, with out at half of VH), and out then falls too little.
+  With a light load every device stops within 0.3 ns while out falls over tens of ns, the
+  nodes' own capacitance to the substrate takes part of the division, and n1 lands 0.4 V below
+  tap3 at ff_cold with 0.5 mA.
+- Fix for the light load: xh1 of the 5 x VDD stack bias, an NMOS of 2 um from VDD3 to n1 gated
+  by the switch gate with its body on VDD3, so that n1 is back at VDD3 within about 50 ns of
+  every turn-off. Scratch block runs (stack bias, divider and switch, the gate from a source,
+  the edges bench's pulses, 1 MHz and a 20 us on-time) give at most 2.09 V at the five corners
+  with 1, 0.5 and 0.05 mA, against 2.35 to 2.42 V at ff_cold before. The light-load bench at
+  ff_cold then gives 2.08 V on the switch, 2.14 V in the stack bias and +0.066 V settled.
+- Attempts at the short pulse (scratch block runs with gate pulses of 0.5 to 3 ns from a source,
+  3.5 us apart, the shortest first, and the worst of the switch after each pulse):
+
+  1. xh1 alone: 3.01 V at ff_cold (0.5 ns, from 3.20 V), 3.03 V at tt (0.7 ns) and 2.93 V at
+     ss_cold (1 ns). The pulses bench at ss_cold with the longest pulse first gives 1.96 V and
+     +0.039 V after 3 ns, then 2.49 V after 2 ns and 3.14 V after 1.5 ns.
+  2. xh1 with xa3 and xa4 at 2 um, so that g3 and g4 lift more slowly and P3 and P4 go on
+     draining n2 and n3 into out after turn-off: 2.51 V at ff_cold and tt (0.5 ns), but
+     2.96 V at ss_cold (1 ns). The stack bench's rows stayed met at the three corners.
+  3. Attempt 2 without xa3p and xa4p, the keepers gated by the device's own drain, which tie
+     each gate to its source whenever out lags n3: 2.38 V at ff_cold and 2.41 V at tt (0.5 ns,
+     0.7 ns met at tt), but 2.97 V at ss_cold (1 ns) and 2.32 V (1.5 ns).
+
+- Analysis: a slower turn-off helps only where out is nearly up at turn-off. At ss_cold out
+  reaches half of VH in a 1 ns pulse, and P4 holds VH less out at the instant the gate turns,
+  which is the turn-on race of the capacitive-load section above. A turn-off that lands at the
+  taps from any state needs every device to share VH less out while out moves, which is that
+  section's open law, or a hold of n2 and n3 to their taps. A hold device from n3 to VDD would
+  take 3 x VDD with the switch on, and a hold to tap1 or tap2 would return the nodes' charge to
+  the divider. The four short-pulse rows of each mode stay pending, and the datasheet gives 3 ns
+  as the shortest safe high pulse on ``in``.

@@ -28,6 +28,8 @@ SOURCES = {
     "ramp_10us": "extracted core",
     "disturb": "extracted core",
     "vh_current": "extracted core",
+    "pulses": "extracted core",
+    "light_load": "extracted core",
     "coupling": "extracted core",
     "stack": "schematic block",
     "stack_cload": "schematic block",

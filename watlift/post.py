@@ -465,6 +465,111 @@ def vh_current(raw, corner):
     print_drift(raw, "xa", "tap_drift_v", rises[0] - 50 * NS, (stop - period, stop))
 
 
+# Input pulses in the order driven, each width from the start of its rising edge to the start of
+# its falling one. The pulses bench drives the longest first, so that each pulse starts from the
+# rest that the longer ones left. The light-load bench drives the edges bench's four, four at 1 MHz and a 20 us
+# on-time into every copy.
+PULSE_WIDTHS = (3 * NS, 2 * NS, 1.5 * NS, 1 * NS, 0.7 * NS, 0.5 * NS)
+LIGHT_LOAD_WIDTHS = (50 * NS, 20 * NS, 200 * NS, 10 * NS) + (50 * NS,) * 4 + (20 * US,)
+LIGHT_LOAD_COPIES = ("x1ma", "x500ua", "x50ua")
+WIDTH_TOLERANCE = 0.05 * NS
+
+
+def input_pulses(raw, corner, copy, widths):
+    """(rise, fall) mid-level instants of each input pulse of a copy, which must all come after
+    its release and match the widths driven."""
+    time = raw.time
+    release = first_crossing(time, raw.node(f"{copy}.ready"), corner.vdd / 2, "rise")
+    if release is None:
+        raise MeasureError(f"the sequencer of {copy} never released the input")
+    edges = edge_sequence(time, raw.node(f"{copy}.in"), corner.vdd / 2)
+    pulses = [(rise, fall) for (rise, _), (fall, _) in zip(edges[0::2], edges[1::2])]
+    directions = [direction for _, direction in edges]
+    matched = directions == ["rise", "fall"] * len(widths) and all(
+        abs(fall - rise - width) <= WIDTH_TOLERANCE for (rise, fall), width in zip(pulses, widths))
+    if not matched:
+        found = " ".join(f"{(fall - rise) / NS:.4g}" for rise, fall in pulses)
+        expected = " ".join(f"{width / NS:.4g}" for width in widths)
+        raise MeasureError(f"input of {copy} makes {len(edges)} edges and pulses of [{found}] ns, "
+                           f"expected pulses of [{expected}] ns")
+    if pulses[0][0] < release:
+        raise MeasureError(f"the first input pulse of {copy} at {pulses[0][0] / NS:.3f} ns comes "
+                           f"before its release at {release / NS:.3f} ns")
+    return pulses
+
+
+def held_groups(raw, corner, copy, steady_windows):
+    """Switch devices (P1 first) and stack bias devices of a copy, and their stress from the end
+    of the copy's rail ramp and in the settled windows, each as a dict by group."""
+    switch = switch_devices(corner.folder, f"{copy}.xload")
+    stack = [device for device in flatten(corner.folder, f"{copy}.xdut.xstack")
+             if device.kind in ("nmos", "pmos")]
+    if not stack:
+        raise MeasureError(f"no stack bias devices under {copy}.xdut.xstack")
+    devices = {"switch": switch, "stack_bias": stack}
+    whole = [(rail_end(raw, corner, copy), raw.time[-1])]
+    peaks = {name: mos_stress(raw, group, windows=whole) for name, group in devices.items()}
+    steadies = {name: mos_stress(raw, group, windows=steady_windows) for name, group in devices.items()}
+    return devices, peaks, steadies
+
+
+def print_held(peaks, steadies, vdd):
+    """Peak and settled margin of the switch and of the stack bias with the worst pair of each,
+    then a line for the worst pair of every device."""
+    held_figures("switch_stress_peak_v", "switch_steady_margin_v", peaks["switch"],
+                 steadies["switch"], vdd)
+    held_figures("stack_bias_peak_v", "stack_bias_steady_margin_v", peaks["stack_bias"],
+                 steadies["stack_bias"], vdd)
+    for name in ("switch", "stack_bias"):
+        worst_steady = worst_by(steadies[name], lambda device: device)
+        for device, peak in worst_by(peaks[name], lambda device: device).items():
+            steady = worst_steady[device]
+            print(f"device {device}: peak {peak.value:.3f} V {peak.pair} at {peak.time / NS:.3f} ns, "
+                  f"steady {steady.value:.3f} V {steady.pair} at {steady.time / NS:.3f} ns")
+
+
+def worst_line(label, peaks, steadies, vdd):
+    peak, steady = worst_stress(peaks), worst_stress(steadies)
+    print(f"{label}: peak {peak.value:.3f} V ({describe(peak)}), "
+          f"steady margin {vdd + 0.1 - steady.value:+.3f} V ({describe(steady)})")
+
+
+def pulses(raw, corner):
+    edges = input_pulses(raw, corner, "xa", PULSE_WIDTHS)
+    steady = quiet_windows(raw, corner, ["xa"], rail_end(raw, corner, "xa") + RAIL_SETTLE)
+    devices, peaks, steadies = held_groups(raw, corner, "xa", steady)
+    print_held(peaks, steadies, corner.vdd)
+
+    # Worst pair from each pulse to the next
+    held = devices["switch"] + devices["stack_bias"]
+    starts = [rise for rise, _ in edges] + [raw.time[-1]]
+    for width, start, stop in zip(PULSE_WIDTHS, starts, starts[1:]):
+        settled = [(first, last) for first, last in steady if start <= first < stop]
+        if not settled:
+            raise MeasureError(f"no settled window after the {width / NS:g} ns pulse")
+        worst_line(f"pulse {width / NS:g} ns from {start / NS:.3f} ns",
+                   mos_stress(raw, held, windows=[(start, stop)]),
+                   mos_stress(raw, held, windows=settled), corner.vdd)
+
+
+def light_load(raw, corner):
+    peaks = {"switch": [], "stack_bias": []}
+    steadies = {"switch": [], "stack_bias": []}
+    lines = []
+    for copy in LIGHT_LOAD_COPIES:
+        input_pulses(raw, corner, copy, LIGHT_LOAD_WIDTHS)
+        steady = quiet_windows(raw, corner, [copy], rail_end(raw, corner, copy) + RAIL_SETTLE)
+        _, copy_peaks, copy_steadies = held_groups(raw, corner, copy, steady)
+        for name in peaks:
+            peaks[name] += copy_peaks[name]
+            steadies[name] += copy_steadies[name]
+        lines.append((f"copy {copy}", copy_peaks["switch"] + copy_peaks["stack_bias"],
+                      copy_steadies["switch"] + copy_steadies["stack_bias"]))
+    print_held(peaks, steadies, corner.vdd)
+    for label, copy_peaks, copy_steadies in lines:
+        worst_line(label, copy_peaks, copy_steadies, corner.vdd)
+
+
 # The block bench's gate edges in the order driven: a fast turn-on and turn-off, a burst
 # of four pulses, four periods at 1 MHz, and a slow (200 ns) turn-on with a fast turn-off.
 STACK_EDGES = (("fast", 2), ("burst", 8), ("toggle", 8), ("slow", 2))
@@ -655,6 +760,8 @@ BENCHES = {
     "ramp_10us": ramp,
     "disturb": disturb,
     "vh_current": vh_current,
+    "pulses": pulses,
+    "light_load": light_load,
     "function": function,
     "stack": stack,
     "stack_cload": stack_cload,

@@ -1,6 +1,6 @@
 # Watlift
 
-Watlift is a high-side level shifter for SKY130 (sky130A). It takes a 1.8 V logic input to the gate of the top device of a stacked PMOS output switch, which swings between VDD3 (3 x VDD) and VH (4 x VDD), and it uses 1.8 V devices only. Each input edge crosses the 3 x VDD gap through two MIM capacitors in series into a cross-coupled latch that sits in a deep n-well at VH. The latch holds its state statically and wakes up off, with the switch gate at VH. A stack bias drives the switch's three middle gates from the switch state and the switch's own nodes, so that every device of the switch stays within its rating too while the load on `out` is resistive. A small sequencer keeps the input gated until power-good has been synchronised to a 1 MHz clock.
+Watlift is a high-side level shifter for SKY130 (sky130A). It takes a 1.8 V logic input to the gate of the top device of a stacked PMOS output switch, which swings between VDD3 (3 x VDD) and VH (4 x VDD), and it uses 1.8 V devices only. Each input edge crosses the 3 x VDD gap through two MIM capacitors in series into a cross-coupled latch that sits in a deep n-well at VH. The latch holds its state statically and wakes up off, with the switch gate at VH. A stack bias drives the switch's three middle gates from the switch state and the switch's own nodes, so that every device of the switch stays within its rating too while the load on `out` is resistive and no high input pulse is shorter than 3 ns. A small sequencer keeps the input gated until power-good has been synchronised to a 1 MHz clock.
 
 A second mode moves the switch gate between VDD4 (4 x VDD) and VH (5 x VDD) and drives a five-device switch (section 5 x VDD mode). Both modes share the sequencer and the design of the core, and each has its own sign-off configuration.
 
@@ -39,10 +39,12 @@ The switch that the IP is built for is four pfet_01v8 of 400 um, with equalising
 
 ## Stack bias
 
-With the switch on, each middle gate sits at VDD3, so every device of the switch gets VDD of gate drive. With the switch off, each middle gate is tied to its own source, so every device is off and holds VDD, and the equalising MIMs place the inner nodes at the taps. No stack-bias device reaches a divider tap, so no gate charge returns to one, and every device sits between nodes that are at most VDD apart in both switch states.
+With the switch on, each middle gate sits at VDD3, so every device of the switch gets VDD of gate drive. With the switch off, each middle gate is tied to its own source, so every device is off and holds VDD, an NMOS gated by `gate` holds n1 at VDD3, and the equalising MIMs place n2 and n3 at the taps. No stack-bias device reaches a divider tap, so no gate charge returns to one, and every device sits between nodes that are at most VDD apart in both switch states.
 
 - Turning on, a small inverter of `gate` (gate_nb, from VH) pulls g2 to VDD3, and g3 and g4 are passed VDD3 from the gate above by NMOS devices whose gates are their own sources, so each middle gate falls only as its source rises. The equalising MIMs make the inner nodes rise together with P1's edge.
-- Turning off, an NMOS gated by `gate` itself lifts g2 towards n1 within about 0.2 ns, and 1 pF MIMs from g2 to g3 and g3 to g4 carry the lift down the stack. A second inverter (gate_n), supplied from n1 so that it never leads the switch nodes, finishes the lift of g2 and g3, and NMOS ties gated by the gate above finish g3 and g4. Every device then stops within about 0.3 ns, and the MIMs divide the fall of `out`.
+- Turning off, an NMOS gated by `gate` itself lifts g2 towards n1 within about 0.2 ns, and 1 pF MIMs from g2 to g3 and g3 to g4 carry the lift down the stack. A second inverter (gate_n), supplied from n1 so that it never leads the switch nodes, finishes the lift of g2 and g3, and NMOS ties gated by the gate above finish g3 and g4. Every device then stops within about 0.3 ns, and the MIMs divide the fall of `out`. The hold of n1 brings it back to VDD3 within about 50 ns, so P1 holds VDD even when a light load lets `out` fall over tens of nanoseconds, which the MIMs alone divide unevenly.
+
+The MIMs place n2 and n3 at their taps only when every device holds almost nothing at turn-off. A high input pulse shorter than about 3 ns ends while `out` is still rising and P4 already holds VH less `out`, so the lower inner nodes stay above their taps for microseconds. `benches/pulses.spice` drives single pulses of 3, 2, 1.5, 1, 0.7 and 0.5 ns, 3.5 us apart, and its four rows miss (P4 up to 3.1 V), in both modes. Three attempts and the analysis are in the design failures note (section Inner nodes off their taps after a short input pulse or with a light load), and the datasheet gives 3 ns as the shortest high pulse on `in`. `benches/light_load.spice` switches loads of 1, 0.5 and 0.05 mA with the edges bench's pulses, 1 MHz and a 20 us on-time, and its rows are met with the hold of n1.
 
 The law holds the switch within its rating only while `out` follows n3 at once, which a resistive load allows. With a capacitor on `out` the middle gates reach VDD3 before the load has charged, and P4 then holds VH less `out`. `benches/stack_cload.spice` runs the block with 100 pF beside the 5 mA load, and its four rows (switch and stack bias, peak and settled margin) miss at every corner, up to 5.90 V on P4 at ff_cold. `make cload-sweep` runs the same bench from 0 to 1 nF at tt, ss_cold and ff_cold (the Capacitive load sweep note, `doc/datasheet_cload.png`), and every corner is over 2.2 V from 1 pF on. The switch is therefore specified with no capacitance on `out` beyond its own. The design failures note (section Stacked switch with a capacitive load on out) records seven gate laws that share VH less `out` among the four devices, and why none is in the design. The best keeps every switch device within 2.13 V at 0 and 100 pF at all five corners in scratch runs of the block, but puts stack-bias devices at up to 2.37 V, misses the settled margin by up to 0.21 V and stresses its kick MIMs past 2 x VDD.
 
@@ -172,7 +174,7 @@ Figures with no row, from the same run:
 
 The specification's stress rows miss only in the VDD-domain kit cells. A node inside the kit's dfrtp_1 floats above VDD for half a clock period after the flop changes state at release, and under the +200 mV bounce the kit's NAND2 reaches 2.23 V at ff_hot. The Design failures note (section Sequencer flops over the stress limits) gives the analysis and the attempts, the Kit flop stress note gives single-flop runs, and the lock marks these rows out of reach. Every row that is not met stands in `signoff/pending` with its reason.
 
-`make crossings` ran function, edges, ramp_1us, disturb and coupling at ten corner crossings with `signoff sim`, on the extracted core and the routed sequencer (the Corner crossings note, written from signoff's own output). Every function, delay, distortion, ramp, disturbance, coupling, tap-drift and drop row is met there. The specification's stress rows miss in kit cells, worst 2.47 V in disturb at ss with VDD 1.98 V and -40 C. The switch and stack rows miss at two crossings: 2.23 V on P4 at turn-on at ss with VDD 1.98 V and -40 C, and a steady margin of -0.032 V on P1 after the 20 ns pulse at ff and 125 C with the passives high. Both are in the pending list.
+`make crossings` ran function, edges, ramp_1us, disturb and coupling at ten corner crossings with `signoff sim`, on the extracted core and the routed sequencer (the Corner crossings note, written from signoff's own output). Every function, delay, distortion, ramp, disturbance, coupling, tap-drift and drop row is met there. The specification's stress rows miss in kit cells, worst 2.47 V in disturb at ss with VDD 1.98 V and -40 C. The switch and stack peak rows miss at one crossing, ss with VDD 1.98 V and -40 C, where P4 and the stack bias's xa3f and xa4p take 2.206 V at turn-on (edges and disturb). It is in the pending list.
 
 The CI run of cca433d took 17.9 minutes of wall time on 8 cores for both modes, of which the sequencer's flow takes about 1.5 minutes.
 
