@@ -19,7 +19,7 @@ Figures
 Stack bias
 ----------
 
-The stack bias was ``cells/watlift_stack.spice`` with changes over commit 11b694e73701 that were not committed, and the file's SHA-256 begins 4eb8a1173fd0.
+The stack bias was ``cells/watlift_stack.spice`` as committed in d20b90c7e705 (SHA-256 beginning 4eb8a1173fd0).
 
 Results
 -------
