@@ -1,4 +1,4 @@
-* Watlift 5 x VDD pulses: release, then single input pulses of 3, 2, 1.5, 1, 0.7 and 0.5 ns, 3.5 us apart
+* Watlift 5 x VDD pulses: release, then single input pulses of 4, 3, 2, 1.5, 1, 0.7 and 0.5 ns, 3.5 us apart
 .include cells/watlift5.spice
 .include build/sequencer.spice
 .include benches/load_switch5.spice
@@ -19,19 +19,20 @@ vvhl vhl_src 0 pwl(0 0 {tramp} {vh})
 vpg pg_src 0 pwl(0 0 {tpg} 0 {tpg+100p} {vdd})
 vclk clk_src 0 pulse(0 {vdd} 1.5u 100p 100p 499.9n 1u)
 vin in_src 0 pwl(0 0
-+ 2.6u 0 2.6001u {vdd} 2.603u {vdd} 2.6031u 0
-+ 6.1u 0 6.1001u {vdd} 6.102u {vdd} 6.1021u 0
-+ 9.6u 0 9.6001u {vdd} 9.6015u {vdd} 9.6016u 0
-+ 13.1u 0 13.1001u {vdd} 13.101u {vdd} 13.1011u 0
-+ 16.6u 0 16.6001u {vdd} 16.6007u {vdd} 16.6008u 0
-+ 20.1u 0 20.1001u {vdd} 20.1005u {vdd} 20.1006u 0)
++ 2.6u 0 2.6001u {vdd} 2.604u {vdd} 2.6041u 0
++ 6.1u 0 6.1001u {vdd} 6.103u {vdd} 6.1031u 0
++ 9.6u 0 9.6001u {vdd} 9.602u {vdd} 9.6021u 0
++ 13.1u 0 13.1001u {vdd} 13.1015u {vdd} 13.1016u 0
++ 16.6u 0 16.6001u {vdd} 16.601u {vdd} 16.6011u 0
++ 20.1u 0 20.1001u {vdd} 20.1007u {vdd} 20.1008u 0
++ 23.6u 0 23.6001u {vdd} 23.6005u {vdd} 23.6006u 0)
 
 xa vdd_src vdd4_src vh_src vhl_src in_src pg_src clk_src rig5
 
 .control
 * Every node is saved, because the stress figures cover whatever inner nodes the stack bias has.
 save all
-tran 1n 23.6u
+tran 1n 27.1u
 write pulses.raw
 .endc
 .end

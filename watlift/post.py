@@ -469,7 +469,7 @@ def vh_current(raw, corner):
 # its falling one. The pulses bench drives the longest first, so that each pulse starts from the
 # rest that the longer ones left. The light-load bench drives the edges bench's four, four at 1 MHz and a 20 us
 # on-time into every copy.
-PULSE_WIDTHS = (3 * NS, 2 * NS, 1.5 * NS, 1 * NS, 0.7 * NS, 0.5 * NS)
+PULSE_WIDTHS = (4 * NS, 3 * NS, 2 * NS, 1.5 * NS, 1 * NS, 0.7 * NS, 0.5 * NS)
 LIGHT_LOAD_WIDTHS = (50 * NS, 20 * NS, 200 * NS, 10 * NS) + (50 * NS,) * 4 + (20 * US,)
 LIGHT_LOAD_COPIES = ("x1ma", "x500ua", "x50ua")
 WIDTH_TOLERANCE = 0.05 * NS

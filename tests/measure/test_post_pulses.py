@@ -14,7 +14,7 @@ GATE = 0.3
 
 # Pulses of the pulses check 1 us apart, off the clock edges, which come every 0.5 us
 PULSE_RISES = [(3.1 + index) * US for index in range(len(PULSE_WIDTHS))]
-PULSE_END = 9.1 * US
+PULSE_END = PULSE_RISES[-1] + 1 * US
 
 # The light-load bench's own input instants
 LIGHT_LOAD_RISES = [instant * US for instant in (2.6, 2.75, 2.85, 3.15, 3.6, 4.6, 5.6, 6.6, 7.6)]
@@ -157,20 +157,20 @@ def pulse_plants(peaks=(2.3, 2.5), steadies=(2.0, 1.95)):
     return [
         # 3 V on P2 and P3 in the rail ramp, which no figure covers
         ("xa", "n2", spike(0.5 * US, 3.0)),
-        # 3 ns: P4 gate-drain, 5 ns after the pulse
+        # 4 ns: P4 gate-drain, 5 ns after the pulse
         ("xa", "g4", spike(rise[0] + 5 * NS, first)), ("xa", "n3", spike(rise[0] + 5 * NS, 0.2)),
-        # 2 ns: P4 drain-source settled
+        # 3 ns: P4 drain-source settled
         ("xa", "out", plateau(rise[1] + 100 * NS, rise[1] + 600 * NS, second)),
         ("xa", "g4", plateau(rise[1] + 100 * NS, rise[1] + 600 * NS, 0.5)),
-        # 1.5 ns: P3 gate-drain, 10 ns after the pulse
+        # 2 ns: P3 gate-drain, 10 ns after the pulse
         ("xa", "g3", spike(rise[2] + 10 * NS, third)), ("xa", "n2", spike(rise[2] + 10 * NS, 0.3)),
-        # 1 ns: the stack bias's PMOS drain-source settled at 2.1 V
+        # 1.5 ns: the stack bias's PMOS drain-source settled at 2.1 V
         ("xa", "xdut.xstack.hold", plateau(rise[3] + 200 * NS, rise[3] + 350 * NS, 2.1)),
         ("xa", "xdut.xstack.kick", plateau(rise[3] + 200 * NS, rise[3] + 350 * NS, 0.2)),
-        # 0.7 ns: P2 gate-source settled
+        # 1 ns: P2 gate-source settled
         ("xa", "g2", plateau(rise[4] + 100 * NS, rise[4] + 600 * NS, fifth)),
         ("xa", "n2", plateau(rise[4] + 100 * NS, rise[4] + 600 * NS, 0.1)),
-        # 0.5 ns: the stack bias's PMOS gate-source at 2.6 V, 20 ns after the pulse
+        # 0.7 ns: the stack bias's PMOS gate-source at 2.6 V, 20 ns after the pulse
         ("xa", "xdut.xstack.kick", spike(rise[5] + 20 * NS, 2.6)),
         ("xa", "xdut.xstack.hold", spike(rise[5] + 20 * NS, 0.4)),
     ]
@@ -218,9 +218,10 @@ def test_a_line_for_every_pulse(folder, write_raw, capsys):
     pulses(pulses_raw(write_raw), corner_in(folder))
     lines = lines_starting(capsys.readouterr().out, "pulse ")
     assert [line.split(" from ")[0] for line in lines] == [
-        "pulse 3 ns", "pulse 2 ns", "pulse 1.5 ns", "pulse 1 ns", "pulse 0.7 ns", "pulse 0.5 ns"]
-    assert lines[0].startswith("pulse 3 ns from 3100.050 ns: peak 2.300 V (xa.xload.xp4 gd at 3105.000 ns)")
-    assert lines[0].endswith("steady margin +1.600 V (xa.xload.xp1 gs at 3153.050 ns)")
+        "pulse 4 ns", "pulse 3 ns", "pulse 2 ns", "pulse 1.5 ns", "pulse 1 ns", "pulse 0.7 ns",
+        "pulse 0.5 ns"]
+    assert lines[0].startswith("pulse 4 ns from 3100.050 ns: peak 2.300 V (xa.xload.xp4 gd at 3105.000 ns)")
+    assert lines[0].endswith("steady margin +1.600 V (xa.xload.xp1 gs at 3154.050 ns)")
     assert "peak 2.000 V (xa.xload.xp4 ds" in lines[1] and "steady margin -0.100 V (xa.xload.xp4 ds" in lines[1]
     assert "peak 2.500 V (xa.xload.xp3 gd at 5110.000 ns)" in lines[2]
     assert "steady margin -0.200 V (xa.xdut.xstack.xmp ds" in lines[3]
@@ -263,7 +264,7 @@ def test_a_missing_pulse_fails(folder, write_raw):
 
 def test_a_pulse_of_the_wrong_width_fails(folder, write_raw):
     widths = (PULSE_WIDTHS[0], 2 * PULSE_WIDTHS[1]) + PULSE_WIDTHS[2:]
-    with pytest.raises(MeasureError, match=r"\[3 4 1.5 1 0.7 0.5\] ns"):
+    with pytest.raises(MeasureError, match=r"\[4 6 2 1.5 1 0.7 0.5\] ns"):
         pulses(pulses_raw(write_raw, widths=widths), corner_in(folder))
 
 
