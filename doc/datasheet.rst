@@ -7,13 +7,13 @@ Each input edge crosses the 3 x VDD gap through two MIM capacitors in series int
 
 Features:
 
-- Propagation delay of 0.63 to 0.70 ns at tt and at most 1.22 ns at every corner, pulse-width distortion of at most 0.11 ns over corners and mismatch.
+- Propagation delay of 0.635 to 0.705 ns at tt and at most 1.22 ns at every corner, pulse-width distortion of at most 0.11 ns over corners and mismatch.
 - No static current in the level shifter or the stack bias beyond leakage. The divider takes about 6 uA from VH, and the whole IP 8.2 uA at 1 MHz and tt.
 - Switch gate within 0.13 V of VH during 1 us and 10 us rail ramps.
 - No false toggle under 200 mV of VDD bounce or a 0.5 V rail slew in 2 ns.
 - Latch, capacitors and output buffer drawn in 61.3 um x 82.4 um.
 - Every device of a four-device stacked switch within both stress limits at every corner with a resistive load of 0.05 to 5 mA and high input pulses of 3 ns or longer, with no gate charge returned to the divider, and a drop of at most 0.3 V at 5 mA.
-- A second mode for a switch gate between 4 x VDD and 5 x VDD and a five-device switch, with a delay of at most 1.25 ns and every device of the IP but the sequencer's kit cells, and every device of the switch, within both stress limits at every corner with a 5 mA resistive load and high input pulses of 3 ns or longer.
+- A second mode for a switch gate between 4 x VDD and 5 x VDD and a five-device switch, with a delay of at most 1.25 ns and every device of the IP but the sequencer's kit cells, and every device of the switch, within both stress limits at every corner with a 5 mA resistive load and high input pulses of 4 ns or longer.
 
 Block diagram
 -------------
@@ -76,7 +76,7 @@ Junction temperature           -40 to 125 C
 Rail ramp at power-up          1 us to 10 us        every stack rail ramps with VDD
 Input edges                    100 ps               through 50 Ohm
 Clock                          1 MHz
-High pulse on in               3 ns or longer       0.5 to 2 ns pulses fail, up to 3.1 V on P4
+High pulse on in               3 ns or longer       0.5 to 2 ns pulses fail, up to 3.35 V on P4
 Load on out                    0.05 to 5 mA         resistive, to VSS, run at 5, 1, 0.5 and 0.05 mA
 Capacitance on out             none                 fails from 1 pF on, up to 5.9 V with 100 pF
 Switch gate load               about 0.55 pF        P1 of 400 um, with the stack bias's inputs
@@ -100,7 +100,7 @@ Application requirements
 - The stacked switch is four pfet_01v8 of 400 um (l 0.15 um), each body tied to its source, with g2 to g4, n1 to n3 and out wired to the pins of the same name. The results below were simulated with this switch and a 5 mA load, and the light-load bench with 1, 0.5 and 0.05 mA.
 - Equalising MIMs across the four devices, 8.5 pF across P1 and 7 pF across P4, 6 pF across P2 and P3. They make the inner nodes move together at an edge and divide the fall of out at turn-off. Without them the lower devices take VDD plus a threshold at turn-on.
 - Balancing resistors of about 1 MOhm across each device, so that the inner nodes stay at the tap voltages while the switch is off.
-- The switch is specified with no capacitance on ``out`` beyond its own devices' and the 5 mA load's. With a capacitor beside the load, the middle gates reach VDD3 before ``out`` has charged and P4 holds VH less ``out``: ``make cload-sweep`` (stack bias, divider and switch, schematic) puts 2.45 to 2.58 V on P4 with 1 pF, 4.1 to 4.3 V with 10 pF and 5.7 to 5.9 V with 100 pF at tt, ss_cold and ff_cold. A capacitive load is outside the range this IP is specified for.
+- The switch is specified with no capacitance on ``out`` beyond its own devices' and the 5 mA load's. With a capacitor beside the load, the middle gates reach VDD3 before ``out`` has charged and P4 holds VH less ``out``: ``make cload-sweep`` (stack bias, divider and switch, schematic) puts 2.41 to 2.54 V on P4 with 1 pF, 4.1 to 4.3 V with 10 pF and 5.7 to 5.9 V with 100 pF at tt, ss_cold and ff_cold. A capacitive load is outside the range this IP is specified for.
 - The switch gate must only be driven by the IP. The stack bias passes VDD3 to each middle gate once its source has risen, so a turn-on slower than about 100 ns overstresses P4 (3.3 to 3.9 V with a 200 ns edge in the block run).
 - VDD3 must come through no more than 10 Ohm and must be able to sink current, because the stack bias holds n1 at VDD3 while the switch is off. It needs on-chip decoupling between VDD3 and VH as drawn in the core (1.8 pF of MIM over 4.8 pF of MOS capacitance). The benches feed VDD3 through 10 Ohm, and VDD and VH through 1 Ohm.
 - VDD, VDD3 and VH must ramp together at power-up, with pg low until they have settled.
@@ -112,20 +112,20 @@ Results
 
 .. include:: datasheet_results.rst
 
-The table above is the sign-off run of ``.ci/run`` in a fresh clone of commit cca433d on 2026-12-21 (``signoff run signoff/watlift.toml``), written into this folder by ``make datasheet``. Every transistor bench simulates the core from its extracted layout (Magic, capacitance only) and the kit cells of the sequencer, the off-path buffer and the bench's inv_1 from the kit's layouts extracted the same way. The driver's inverter, the bias divider, the stack bias and the load switch stay schematic, with junction areas and estimated wire loads. The source column says "extracted core" for those figures, and "schematic block" for the stack bias's own bench, which has no core. Mismatch rows give the worst of their samples under tt. The rows after the specification's are the project's own. The stack rows hold the core, the bias, the stack bias, switch P1 and P2's gate pairs to the specification's stress limits, and the switch rows hold every pair of P1 to P4 to them.
+The table above is the sign-off run of ``.ci/run`` in a fresh clone of commit ee2787d on 2026-12-21 (``signoff run signoff/watlift.toml``), written into this folder by ``make datasheet``. Every transistor bench simulates the core from its extracted layout (Magic, capacitance only) and the kit cells of the sequencer, the off-path buffer and the bench's inv_1 from the kit's layouts extracted the same way. The driver's inverter, the bias divider, the stack bias and the load switch stay schematic, with junction areas and estimated wire loads. The source column says "extracted core" for those figures, and "schematic block" for the stack bias's own bench, which has no core. Mismatch rows give the worst of their samples under tt. The rows after the specification's are the project's own. The stack rows hold the core, the bias, the stack bias, switch P1 and P2's gate pairs to the specification's stress limits, and the switch rows hold every pair of P1 to P4 to them.
 
 The drawn core measures 61.3 um x 82.4 um (5050 um2), and the routed sequencer 45 um x 45 um. Figures that no row names, from the same run:
 
 =================================================  ==================  ==================================
 Figure                                             tt                  Worst
 =================================================  ==================  ==================================
-Current from VH at 1 MHz, stack bias included      8.15 uA             (tt only)
+Current from VH at 1 MHz, stack bias included      8.16 uA             (tt only)
 q, qb above VDD3 after their drive edge, rising    0.65 V, 1.21 V      0.56 V at ss_hot, 1.06 V at ss_cold
-out after in, rising and falling                   1.46 ns, 2.71 ns    3.42 ns falling at ss_hot
+out after in, rising and falling                   1.46 ns, 2.64 ns    3.36 ns falling at ss_hot
 Largest MIM voltage (the core's coupling MIMs)     3.83 V              4.25 V at ff_hot
-P4 drain-source under the fast turn-on (stack)     1.99 V              2.13 V at ff_cold
-P4 at the 100 uA point of a 200 ns turn-on         1.97 V              2.08 V at ff_cold
-Inner nodes from their taps 50 ns after turn-off   0.04 V              0.15 V at ss_cold
+P4 drain-source under the fast turn-on (stack)     1.94 V              2.09 V at ff_cold
+P4 at the 100 uA point of a 200 ns turn-on         1.93 V              2.09 V at ff_cold
+Inner nodes from their taps 50 ns after turn-off   0.03 V              0.13 V at ff_hot
 =================================================  ==================  ==================================
 
 Delay and distortion at each corner, from the same run:
@@ -202,6 +202,8 @@ Operating conditions and application requirements that differ:
 - VDD4 may trail its share of VH by up to 0.2 V during a power-up ramp. The 1 us ramp bench drives it so at every corner, and every row holds there (2.18 V at ff_cold across the core's MOS decoupling).
 - The switch is five pfet_01v8 of 440 um (l 0.15 um), with equalising MIMs of 8.8, 6.2, 6.2, 6 and 7 pF from P1 to P5 and 1 MOhm balancing resistors across each device.
 - The switch is specified with no capacitance on ``out`` beyond its own. With 100 pF beside the 5 mA load P5 takes up to 6.80 V at turn-on (ff_cold).
+- High pulses on ``in`` must be 4 ns or longer. At ss_cold a 3 ns pulse puts 2.29 V on P5, and pulses of 0.5 to 2 ns put up to 3.38 V on it.
+- The mode was run with the 5 mA load only. The light-load bench runs in the 4 x VDD mode.
 
 The stack bias's block bench at tt (stack bias, divider and switch with its 5 mA load, schematic), from the sign-off run below:
 
@@ -210,13 +212,14 @@ The stack bias's block bench at tt (stack bias, divider and switch with its 5 mA
 
 .. include:: datasheet5_results.rst
 
-The table above is the sign-off run of ``.ci/run`` in a fresh clone of commit cca433d on 2026-12-21 (``signoff run signoff/watlift5.toml``), written into this folder by ``make datasheet5``. Every transistor bench simulates the 5 x VDD core from its extracted layout (65.1 um x 76.8 um) and the kit cells from their extracted layouts, and the driver, coupler, divider, stack bias and load switch stay schematic. The stress rows take in every device of the IP but the sequencer's kit cells, which are judged in the 4 x VDD mode. Under the VDD bounce the kit buf_16 takes its input through 10 kOhm, so its input stage stays at the bounced VDD itself (2.18 V at ff_hot). Only the four capacitive-load rows miss, and they stand in ``signoff/pending``.
+The table above is the sign-off run of ``.ci/run`` in a fresh clone of commit ee2787d on 2026-12-21 (``signoff run signoff/watlift5.toml``), written into this folder by ``make datasheet5``. Every transistor bench simulates the 5 x VDD core from its extracted layout (65.1 um x 76.8 um) and the kit cells from their extracted layouts, and the driver, coupler, divider, stack bias and load switch stay schematic. The stress rows take in every device of the IP but the sequencer's kit cells, which are judged in the 4 x VDD mode. Under the VDD bounce the kit buf_16 takes its input through 10 kOhm, so its input stage stays at the bounced VDD itself (2.18 V at ff_hot). The four capacitive-load rows and the four short-pulse rows miss, and they stand in ``signoff/pending``.
 
 Unmet figures
 -------------
 
-- Device stress in the VDD-domain kit cells. The specification's stress rows miss in the sequencer's kit flops (2.31 V peak at ff_cold, and a steady margin of -0.24 V at ss_cold) and, under the 200 mV bounce, in the kit flops and NAND2 (2.39 V at ff_cold). A clocked feedback node of every kit flop floats past its rail for half a clock period after a change of state. Four attempts are recorded in the design failures note, and the rows are marked out of reach. The stack devices (core, bias, stack bias, switch P1 and P2's gate pairs) and every pair of the switch are within both limits at every corner.
+- Device stress in the VDD-domain kit cells. The specification's stress rows miss in the sequencer's kit flops (2.31 V peak at ff_cold, and a steady margin of -0.24 V at ss_cold) and, under the 200 mV bounce, in the kit flops and NAND2 (2.39 V at ff_cold). A clocked feedback node of every kit flop floats past its rail for half a clock period after a change of state. Four attempts are recorded in the design failures note, and the rows are marked out of reach. The stack devices (core, bias, stack bias, switch P1 and P2's gate pairs) and every pair of the switch are within both limits at every corner in the switching, ramp and disturb benches.
 - Corner crossings. At ss with VDD 1.98 V and -40 C, P4 and the stack bias's xa3f and xa4p take 2.206 V at turn-on (the corner crossings note).
+- Short input pulses. A high pulse that ends while ``out`` is still rising leaves P4 holding VH less ``out``, and the lower inner nodes stay above their taps for microseconds. The pulses bench puts up to 3.35 V on P4 (0.5 ns at ff_cold) and leaves a settled margin of -1.33 V (1.5 ns at ss_cold), so the four short-pulse rows miss. Pulses of 3 ns and longer pass at every corner, which sets the operating condition on ``in``. Three attempts and the analysis are in the design failures note.
 - Delay stretch rows. 1.22 ns at ss_cold against the 0.6 ns stretch goal, with the larger switch gate and the filtered driver supplies. The 1.5 ns row is met.
 
 - Capacitive load on out. With 100 pF beside the 5 mA load the stack bench puts up to 5.90 V on P4 (ff_cold) at turn-on and leaves P4's gate-drain at 4.4 V after a short pulse, so the four capacitive-load rows miss at every corner. Seven gate laws that share VH less ``out`` among the devices are recorded in the design failures note. In scratch runs of the block the best of them keeps every switch device within 2.13 V at 0 and 100 pF at all five corners, but puts stack-bias devices at up to 2.37 V, misses the settled margin by up to 0.21 V and stresses its kick MIMs past 2 x VDD. The sweep below is from the shipped stack bias.
@@ -226,6 +229,6 @@ Unmet figures
 
    Largest switch-device voltage against the capacitance on out, stack bench at tt, ss_cold and ff_cold (``make cload-sweep``, schematic). The Capacitive load sweep note gives every device at every point.
 
-- 5 x VDD mode. The four capacitive-load rows miss (6.80 V on P5 at ff_cold with 100 pF). The section 5 x VDD mode gives the figures, and the design failures note the attempts.
+- 5 x VDD mode. The four capacitive-load rows miss (6.80 V on P5 at ff_cold with 100 pF), and so do the four short-pulse rows (3.38 V on P5 after a 1.5 ns pulse at ss_cold, with 4 ns as the shortest safe pulse). The section 5 x VDD mode gives the figures, and the design failures note the attempts.
 
 Each stands in ``signoff/pending`` with its reason, so the sign-off verdict is SIGNOFF OPEN.

@@ -863,7 +863,9 @@ Inner nodes off their taps after a short input pulse or with a light load
   every turn-off. Scratch block runs (stack bias, divider and switch, the gate from a source,
   the edges bench's pulses, 1 MHz and a 20 us on-time) give at most 2.09 V at the five corners
   with 1, 0.5 and 0.05 mA, against 2.35 to 2.42 V at ff_cold before. The light-load bench at
-  ff_cold then gives 2.08 V on the switch, 2.14 V in the stack bias and +0.066 V settled.
+  ff_cold then gives 2.08 V on the switch, 2.14 V in the stack bias and +0.066 V settled, and the
+  sign-off run of ee2787d meets the four light-load rows at every corner (worst 2.10 V at ff_hot
+  and +0.031 V at ss_hot).
 - Attempts at the short pulse (scratch block runs with gate pulses of 0.5 to 3 ns from a source,
   3.5 us apart, the shortest first, and the worst of the switch after each pulse):
 
@@ -884,4 +886,5 @@ Inner nodes off their taps after a short input pulse or with a light load
   section's open law, or a hold of n2 and n3 to their taps. A hold device from n3 to VDD would
   take 3 x VDD with the switch on, and a hold to tap1 or tap2 would return the nodes' charge to
   the divider. The four short-pulse rows of each mode stay pending, and the datasheet gives 3 ns
-  as the shortest safe high pulse on ``in``.
+  as the shortest safe high pulse on ``in`` (4 ns at 5 x VDD, where a 3 ns pulse puts 2.29 V on
+  P5 at ss_cold in the sign-off run of ee2787d).

@@ -149,7 +149,7 @@ nodes: the coupling stage runs from drive_off to q and the output stage from q t
 and rise and fall name the input edge. Since the table above was made, a 10 kOhm resistor
 feeds the buffer's input (the design failures note, section Kit buf_16's input stage over
 2.2 V under the VDD bounce), so the buffer row now holds that filter too. At ss_cold, from the
-sign-off run of ``.ci/run`` in a fresh clone of commit cca433d (2026-12-21):
+sign-off run of ``.ci/run`` in a fresh clone of commit ee2787d (2026-12-21):
 
 =================================  =========  =========
 Stage                              Rise (ns)  Fall (ns)

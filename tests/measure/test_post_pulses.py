@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from conftest import SWITCH_SUBCIRCUIT
 from watlift import post
 from watlift.measure import MeasureError, read_raw
 from watlift.post import LIGHT_LOAD_COPIES, LIGHT_LOAD_WIDTHS, PULSE_WIDTHS, Corner, light_load, pulses
@@ -43,13 +44,6 @@ xmp hold kick 0 0 sky130_fd_pr__pfet_01v8 w=1 l=0.15
 .ends stack_bias
 """
 
-SWITCH = """.subckt load_switch gate g2 g3 g4 vh_load out n1 n2 n3
-xp1 n1 gate vh_load vh_load sky130_fd_pr__pfet_01v8 w=1 l=0.15
-xp2 n2 g2 n1 n1 sky130_fd_pr__pfet_01v8 w=1 l=0.15
-xp3 n3 g3 n2 n2 sky130_fd_pr__pfet_01v8 w=1 l=0.15
-xp4 out g4 n3 n3 sky130_fd_pr__pfet_01v8 w=1 l=0.15
-.ends load_switch
-"""
 
 SWITCH5 = """.subckt load_switch5 gate g2 g3 g4 g5 vh_load out n1 n2 n3 n4
 xp1 n1 gate vh_load vh_load sky130_fd_pr__pfet_01v8 w=1 l=0.15
@@ -67,7 +61,7 @@ def write_netlist(folder, copies, five=False, stack=True, drop=""):
     if five:
         load_nets, switch, body = "gate g2 g3 g4 g5 vh_load out n1 n2 n3 n4", "load_switch5", SWITCH5
     else:
-        load_nets, switch, body = "gate g2 g3 g4 vh_load out n1 n2 n3", "load_switch", SWITCH
+        load_nets, switch, body = "gate g2 g3 g4 vh_load out n1 n2 n3", "load_switch", SWITCH_SUBCIRCUIT
     cells = DUT.format(load_nets=load_nets, switch=switch,
                        stack="xstack gate stack_bias" if stack else "* no stack bias") + body
     if drop:

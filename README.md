@@ -1,6 +1,6 @@
 # Watlift
 
-Watlift is a high-side level shifter for SKY130 (sky130A). It takes a 1.8 V logic input to the gate of the top device of a stacked PMOS output switch, which swings between VDD3 (3 x VDD) and VH (4 x VDD), and it uses 1.8 V devices only. Each input edge crosses the 3 x VDD gap through two MIM capacitors in series into a cross-coupled latch that sits in a deep n-well at VH. The latch holds its state statically and wakes up off, with the switch gate at VH. A stack bias drives the switch's three middle gates from the switch state and the switch's own nodes, so that every device of the switch stays within its rating too while the load on `out` is resistive and no high input pulse is shorter than 3 ns. A small sequencer keeps the input gated until power-good has been synchronised to a 1 MHz clock.
+Watlift is a high-side level shifter for SKY130 (sky130A). It takes a 1.8 V logic input to the gate of the top device of a stacked PMOS output switch, which swings between VDD3 (3 x VDD) and VH (4 x VDD), and it uses 1.8 V devices only. Each input edge crosses the 3 x VDD gap through two MIM capacitors in series into a cross-coupled latch that sits in a deep n-well at VH. The latch holds its state statically and wakes up off, with the switch gate at VH. A stack bias drives the switch's three middle gates from the switch state and the switch's own nodes, so that every device of the switch stays within its rating too while the load on `out` is resistive and no high input pulse is shorter than 3 ns (4 ns in the 5 x VDD mode). A small sequencer keeps the input gated until power-good has been synchronised to a 1 MHz clock.
 
 A second mode moves the switch gate between VDD4 (4 x VDD) and VH (5 x VDD) and drives a five-device switch (section 5 x VDD mode). Both modes share the sequencer and the design of the core, and each has its own sign-off configuration.
 
@@ -44,7 +44,7 @@ With the switch on, each middle gate sits at VDD3, so every device of the switch
 - Turning on, a small inverter of `gate` (gate_nb, from VH) pulls g2 to VDD3, and g3 and g4 are passed VDD3 from the gate above by NMOS devices whose gates are their own sources, so each middle gate falls only as its source rises. The equalising MIMs make the inner nodes rise together with P1's edge.
 - Turning off, an NMOS gated by `gate` itself lifts g2 towards n1 within about 0.2 ns, and 1 pF MIMs from g2 to g3 and g3 to g4 carry the lift down the stack. A second inverter (gate_n), supplied from n1 so that it never leads the switch nodes, finishes the lift of g2 and g3, and NMOS ties gated by the gate above finish g3 and g4. Every device then stops within about 0.3 ns, and the MIMs divide the fall of `out`. The hold of n1 brings it back to VDD3 within about 50 ns, so P1 holds VDD even when a light load lets `out` fall over tens of nanoseconds, which the MIMs alone divide unevenly.
 
-The MIMs place n2 and n3 at their taps only when every device holds almost nothing at turn-off. A high input pulse shorter than about 3 ns ends while `out` is still rising and P4 already holds VH less `out`, so the lower inner nodes stay above their taps for microseconds. `benches/pulses.spice` drives single pulses of 3, 2, 1.5, 1, 0.7 and 0.5 ns, 3.5 us apart, and its four rows miss (P4 up to 3.1 V), in both modes. Three attempts and the analysis are in the design failures note (section Inner nodes off their taps after a short input pulse or with a light load), and the datasheet gives 3 ns as the shortest high pulse on `in`. `benches/light_load.spice` switches loads of 1, 0.5 and 0.05 mA with the edges bench's pulses, 1 MHz and a 20 us on-time, and its rows are met with the hold of n1.
+The MIMs place n2 and n3 at their taps only when every device holds almost nothing at turn-off. A high input pulse shorter than about 3 ns ends while `out` is still rising and P4 already holds VH less `out`, so the lower inner nodes stay above their taps for microseconds. `benches/pulses.spice` drives single pulses of 4, 3, 2, 1.5, 1, 0.7 and 0.5 ns, 3.5 us apart and the longest first, and its four rows miss in both modes (P4 up to 3.35 V, P5 up to 3.38 V). Every pulse of 3 ns or longer passes at every corner, and in the 5 x VDD mode every pulse of 4 ns or longer. Three attempts and the analysis are in the design failures note (section Inner nodes off their taps after a short input pulse or with a light load), and the datasheet gives 3 ns (4 ns at 5 x VDD) as the shortest high pulse on `in`. `benches/light_load.spice` switches loads of 1, 0.5 and 0.05 mA with the edges bench's pulses, 1 MHz and a 20 us on-time, and its rows are met with the hold of n1.
 
 The law holds the switch within its rating only while `out` follows n3 at once, which a resistive load allows. With a capacitor on `out` the middle gates reach VDD3 before the load has charged, and P4 then holds VH less `out`. `benches/stack_cload.spice` runs the block with 100 pF beside the 5 mA load, and its four rows (switch and stack bias, peak and settled margin) miss at every corner, up to 5.90 V on P4 at ff_cold. `make cload-sweep` runs the same bench from 0 to 1 nF at tt, ss_cold and ff_cold (the Capacitive load sweep note, `doc/datasheet_cload.png`), and every corner is over 2.2 V from 1 pF on. The switch is therefore specified with no capacitance on `out` beyond its own. The design failures note (section Stacked switch with a capacitive load on out) records seven gate laws that share VH less `out` among the four devices, and why none is in the design. The best keeps every switch device within 2.13 V at 0 and 100 pF at all five corners in scratch runs of the block, but puts stack-bias devices at up to 2.37 V, misses the settled margin by up to 0.21 V and stresses its kick MIMs past 2 x VDD.
 
@@ -92,76 +92,82 @@ VDD4 may trail its share of VH by up to 0.2 V during a ramp. The 1 us ramp bench
 
 ## Results
 
-All figures come from the sign-off run of `.ci/run` in a fresh clone of commit cca433d on 2026-12-21, which runs `signoff run signoff/watlift_core.toml` (SIGNOFF PASS) and `signoff run signoff/watlift.toml` (SIGNOFF OPEN, every miss in the pending list, four planted faults caught). Its tables for this mode, written by `make datasheet`, are identical to those of the run of commit c01ad74. Every transistor bench simulates the core from its extracted layout (Magic, capacitance only) at all five corners and in both mismatch runs, and the kit cells of the sequencer, the off-path buf_8 and the bench's inv_1 from the kit's layouts extracted the same way. The driver's inverter, the bias divider, the stack bias and the load switch stay schematic, so signoff labels each row "on the schematic" and lists those blocks in its notes. The source column says which figures come from the model, the RTL, the routed layout or the stack bias's own bench. Each row is the worst over tt, ss_cold, ss_hot, ff_cold and ff_hot unless it names one. The datasheet (`doc/datasheet.rst`) has every row at every corner.
+All figures come from the sign-off run of `.ci/run` in a fresh clone of commit ee2787d on 2026-12-21, which runs `signoff run signoff/watlift_core.toml` (SIGNOFF PASS) and `signoff run signoff/watlift.toml` (SIGNOFF OPEN, every miss in the pending list, five planted faults caught). Every transistor bench simulates the core from its extracted layout (Magic, capacitance only) at all five corners and in both mismatch runs, and the kit cells of the sequencer, the off-path buf_8 and the bench's inv_1 from the kit's layouts extracted the same way. The driver's inverter, the bias divider, the stack bias and the load switch stay schematic, so signoff labels each row "on the schematic" and lists those blocks in its notes. The source column says which figures come from the model, the RTL, the routed layout or the stack bias's own bench. Each row is the worst over tt, ss_cold, ss_hot, ff_cold and ff_hot unless it names one. The datasheet (`doc/datasheet.rst`) has every row at every corner.
 
 | Row | Limit | tt | Worst | Source | Status |
 |---|---|---|---|---|---|
 | function_typical, function (bit errors) | 0 | 0 | 0 at every corner | extracted core | met |
-| delay_rise | 1.5 ns | 0.634 ns | 1.114 ns (ss_cold) | extracted core | met |
-| delay_fall | 1.5 ns | 0.704 ns | 1.222 ns (ss_cold) | extracted core | met |
+| delay_rise | 1.5 ns | 0.635 ns | 1.118 ns (ss_cold) | extracted core | met |
+| delay_fall | 1.5 ns | 0.705 ns | 1.223 ns (ss_cold) | extracted core | met |
 | distortion | 0.5 ns | 0.071 ns | 0.111 ns (ss_cold) | extracted core | met |
 | distortion_mismatch (30 samples, tt) | 0.5 ns | | 0.093 ns | extracted core | met |
 | stress_switching_peak | 2.2 V | 2.10 V | 2.31 V (ff_cold) | extracted core | missed in the sequencer's kit flops, out of reach |
 | stress_switching_steady (margin) | 0 V | -0.18 V | -0.21 V (ss_cold) | extracted core | missed in the sequencer's kit flops, out of reach |
 | stress_ramp_1us_peak, stress_ramp_10us_peak | 2.2 V | 2.10 V | 2.24 V (ff_cold) | extracted core | missed in the sequencer's kit flops, out of reach |
 | stress_ramp_1us_steady, stress_ramp_10us_steady | 0 V | -0.18 V | -0.24 V (ss_cold) | extracted core | missed in the sequencer's kit flops, out of reach |
-| ramp_1us_gate | 0.3 V | 0.091 V | 0.121 V (ss_cold) | extracted core | met |
-| ramp_10us_gate | 0.3 V | 0.070 V | 0.104 V (ss_cold) | extracted core | met |
-| startup_mismatch (20 samples, tt) | 0.3 V | | 0.096 V | extracted core | met |
+| ramp_1us_gate | 0.3 V | 0.093 V | 0.123 V (ss_cold) | extracted core | met |
+| ramp_10us_gate | 0.3 V | 0.071 V | 0.106 V (ss_cold) | extracted core | met |
+| startup_mismatch (20 samples, tt) | 0.3 V | | 0.097 V | extracted core | met |
 | release_low and release_high, both ramps | 4 us | 1.30 us | 1.30 us | extracted core | met |
 | bounce_disturbance | 0.3 V | 0.7 uV | 0.9 uV (ss_hot) | extracted core | met, stretch met |
-| slew_disturbance | 0.3 V | 0.7 mV | 1.0 mV (ss_cold) | extracted core | met, stretch met |
+| slew_disturbance | 0.3 V | 0.55 mV | 0.78 mV (ss_cold) | extracted core | met, stretch met |
 | false_toggles | 0 | 0 | 0 | extracted core | met |
-| vh_current (tt only), stack bias included | 25 uA | 8.15 uA | | extracted core | met |
+| vh_current (tt only), stack bias included | 25 uA | 8.16 uA | | extracted core | met |
 | model_delay | 20 % | 2.8 % | 4.3 % (ss_hot) | model against extracted core | met |
 | logic_bench (failures) | 0 | 0 | | RTL and routed netlist | met |
 | flow_setup_slack | 0 ns | 0.153 ns | worst of slow and fast | routed layout | met |
 | flow_hold_slack | 0 ns | 0.146 ns | worst of slow and fast | routed layout | met |
 | flow_violations | 0 | 0 | | routed layout | met |
-| delay stretch rows | 0.6 ns | 0.704 ns | 1.222 ns (ss_cold) | extracted core | missed (stretch) |
+| delay stretch rows | 0.6 ns | 0.705 ns | 1.223 ns (ss_cold) | extracted core | missed (stretch) |
 
 Project rows, from the same run. The stack rows cover the core, the bias, the stack bias, switch P1 whole and P2's gate-source, gate-drain and bulk pairs, and the switch rows every pair of P1 to P4.
 
 | Row | Figure | Limit | tt | Worst | Status |
 |---|---|---|---|---|---|
-| stack_switching_peak | edges.stress_peak_stack_v | 2.2 V | 1.99 V | 2.16 V (ff_cold) | met |
-| stack_switching_steady | edges.steady_margin_stack_v | 0 V | +0.028 V | +0.011 V (ff_hot) | met |
-| stack_ramp_1us_peak, stack_ramp_10us_peak | ramp_*.stress_peak_stack_v | 2.2 V | 1.99 V | 2.15 V (ff_cold) | met |
-| stack_ramp_1us_steady, stack_ramp_10us_steady | ramp_*.steady_margin_stack_v | 0 V | +0.028 V | +0.018 V (ss_hot) | met |
-| stack_disturb_peak | disturb.stress_peak_stack_v | 2.2 V | 1.99 V | 2.18 V (ff_cold) | met |
+| stack_switching_peak | edges.stress_peak_stack_v | 2.2 V | 2.00 V | 2.15 V (ff_hot) | met |
+| stack_switching_steady | edges.steady_margin_stack_v | 0 V | +0.080 V | +0.040 V (ss_cold) | met |
+| stack_ramp_1us_peak, stack_ramp_10us_peak | ramp_*.stress_peak_stack_v | 2.2 V | 2.00 V | 2.15 V (ff_cold) | met |
+| stack_ramp_1us_steady, stack_ramp_10us_steady | ramp_*.steady_margin_stack_v | 0 V | +0.096 V | +0.073 V (ss_hot) | met |
+| stack_disturb_peak | disturb.stress_peak_stack_v | 2.2 V | 1.99 V | 2.15 V (ff_cold) | met |
 | disturb_stress_peak | disturb.stress_peak_v | 2.2 V | 2.10 V | 2.39 V (ff_cold) | missed in kit cells, out of reach |
-| switch_switching_peak | edges.switch_stress_peak_v | 2.2 V | 1.99 V | 2.16 V (ff_cold) | met |
-| switch_switching_steady | edges.switch_steady_margin_v | 0 V | +0.028 V | +0.011 V (ff_hot) | met |
-| switch_ramp_1us_peak, switch_ramp_10us_peak | ramp_*.switch_stress_peak_v | 2.2 V | 1.99 V | 2.15 V (ff_cold) | met |
-| switch_ramp_1us_steady, switch_ramp_10us_steady | ramp_*.switch_steady_margin_v | 0 V | +0.028 V | +0.018 V (ss_hot) | met |
-| switch_disturb_peak | disturb.switch_stress_peak_v | 2.2 V | 1.99 V | 2.18 V (ff_cold) | met |
+| switch_switching_peak | edges.switch_stress_peak_v | 2.2 V | 1.95 V | 2.15 V (ff_hot) | met |
+| switch_switching_steady | edges.switch_steady_margin_v | 0 V | +0.080 V | +0.040 V (ss_cold) | met |
+| switch_ramp_1us_peak, switch_ramp_10us_peak | ramp_*.switch_stress_peak_v | 2.2 V | 1.94 V | 2.09 V (ff_cold) | met |
+| switch_ramp_1us_steady, switch_ramp_10us_steady | ramp_*.switch_steady_margin_v | 0 V | +0.096 V | +0.073 V (ss_hot) | met |
+| switch_disturb_peak | disturb.switch_stress_peak_v | 2.2 V | 1.97 V | 2.15 V (ff_cold) | met |
 | switch_drop (on for at least 1 us, 5 mA) | ramp_1us.switch_drop_v | 0.4 V | 0.167 V | 0.292 V (ss_cold) | met |
-| tap_drift_burst (after the four input pulses of edges, 0.56 us) | edges.tap_drift_v | 0.1 V | 2.4 mV | 3.5 mV (ff_hot) | met |
+| tap_drift_burst (after the four input pulses of edges, 0.56 us) | edges.tap_drift_v | 0.1 V | 2.4 mV | 3.4 mV (ff_hot) | met |
 | tap_drift_1mhz | vh_current.tap_drift_v | 0.1 V | 9.5 mV | 12.0 mV (ff_hot) | met |
-| switch_block_peak (fast edges, block bench) | stack.switch_fast_peak_v | 2.2 V | 1.99 V | 2.16 V (ff_cold) | met |
-| switch_block_steady (block bench) | stack.switch_steady_margin_v | 0 V | +0.029 V | +0.007 V (ff_hot) | met |
+| switch_block_peak (fast edges, block bench) | stack.switch_fast_peak_v | 2.2 V | 1.95 V | 2.14 V (ff_hot) | met |
+| switch_block_steady (block bench) | stack.switch_steady_margin_v | 0 V | +0.084 V | +0.057 V (ss_cold) | met |
 | stack_vdd3_current (tt only) | stack.stack_vdd3_current_ua | 10 uA | 2.9 nA | | met |
-| stack_out_current (tt only) | stack.stack_out_current_ua | 10 uA | 0.02 nA | | met |
+| stack_out_current (tt only) | stack.stack_out_current_ua | 10 uA | 1.5 pA | | met |
 | switch_cload_peak (100 pF on out, block bench) | stack_cload.switch_stress_peak_v | 2.2 V | 5.77 V | 5.90 V (ff_cold) | missed, pending |
-| switch_cload_steady (100 pF on out, block bench) | stack_cload.switch_steady_margin_v | 0 V | -1.64 V | -2.66 V (ss_cold) | missed, pending |
+| switch_cload_steady (100 pF on out, block bench) | stack_cload.switch_steady_margin_v | 0 V | -1.60 V | -2.46 V (ss_cold) | missed, pending |
 | stack_bias_cload_peak (100 pF on out, block bench) | stack_cload.stack_bias_peak_v | 2.2 V | 5.77 V | 5.90 V (ff_cold) | missed, pending |
-| stack_bias_cload_steady (100 pF on out, block bench) | stack_cload.stack_bias_steady_margin_v | 0 V | -1.64 V | -2.66 V (ss_cold) | missed, pending |
+| stack_bias_cload_steady (100 pF on out, block bench) | stack_cload.stack_bias_steady_margin_v | 0 V | -1.60 V | -2.46 V (ss_cold) | missed, pending |
+| switch_pulse_peak, stack_bias_pulse_peak (pulses of 4 down to 0.5 ns) | pulses.switch_stress_peak_v, pulses.stack_bias_peak_v | 2.2 V | 3.12 V | 3.35 V (ff_cold, 0.5 ns) | missed, pending |
+| switch_pulse_steady, stack_bias_pulse_steady | pulses.switch_steady_margin_v, pulses.stack_bias_steady_margin_v | 0 V | -1.13 V | -1.33 V (ss_cold, 1.5 ns) | missed, pending |
+| switch_light_load_peak (1, 0.5 and 0.05 mA) | light_load.switch_stress_peak_v | 2.2 V | 1.90 V | 2.10 V (ff_hot) | met |
+| switch_light_load_steady | light_load.switch_steady_margin_v | 0 V | +0.060 V | +0.031 V (ss_hot) | met |
+| stack_bias_light_load_peak | light_load.stack_bias_peak_v | 2.2 V | 1.99 V | 2.14 V (ff_cold) | met |
+| stack_bias_light_load_steady | light_load.stack_bias_steady_margin_v | 0 V | +0.060 V | +0.031 V (ss_hot) | met |
 | coupling_q, coupling_qb | .ac ratio, whole circuit | 0.65 to 0.85 | 0.756 and 0.711 | 0.683 (qb, ff_hot) to 0.776 | met |
 | core_coupling_q, core_coupling_qb | .ac ratio, core alone | 0.65 to 0.85 | 0.744 and 0.729 | 0.704 (qb, ff_hot) to 0.765 | met |
 
-The core's own configuration gives SIGNOFF PASS: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched, and the planted layout fault (one latch NMOS outside the deep n-well) caught by LVS. The planted faults of the main configuration are all caught: crossed drive pins (function_typical), the coupling MIMs at half their area (coupling_qb), release at the first clock edge (logic_bench), and g3 and g4 crossed at the stack bias (switch_block_peak, 3.2 V at ff_cold).
+The core's own configuration gives SIGNOFF PASS: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched, and the planted layout fault (one latch NMOS outside the deep n-well) caught by LVS. The planted faults of the main configuration are all caught: crossed drive pins (function_typical), the coupling MIMs at half their area (coupling_qb), release at the first clock edge (logic_bench), g3 and g4 crossed at the stack bias (switch_block_peak, 3.2 V at ff_cold), and the body of the n1 hold on n1 instead of VDD3 (stack_vdd3_current, 9.2 mA at tt).
 
-The `stack` bench also prints, with no row (tt, ss_cold, ss_hot, ff_cold, ff_hot): P2 drain-source under the fast edge 1.96, 1.80, 1.73, 2.15 and 2.01 V and P4 1.99, 2.02, 1.80, 2.13 and 2.02 V; P4 at the 100 uA point of a 200 ns turn-on 1.97, 1.86, 1.75, 2.08 and 2.02 V; the inner nodes' distance from their taps 50 ns after turn-off 0.04, 0.15, 0.01, 0.06 and 0.10 V; and tap drift below 2 mV. The same turn-on goes on to put 3.3 to 3.9 V on P4, which no row covers because the IP's own gate never moves slowly. `out` follows `in` after 1.46 ns rising and 2.71 ns falling at tt, and at most 3.42 ns (falling, ss_hot).
+The `stack` bench also prints, with no row (tt, ss_cold, ss_hot, ff_cold, ff_hot): P2 drain-source under the fast edge 1.90, 1.75, 1.70, 2.08 and 2.01 V and P4 1.94, 1.98, 1.75, 2.09 and 2.01 V; P4 at the 100 uA point of a 200 ns turn-on 1.93, 1.84, 1.72, 2.09 and 2.04 V; the inner nodes' distance from their taps 50 ns after turn-off 0.03, 0.05, 0.01, 0.05 and 0.13 V; and tap drift below 2 mV. The same turn-on goes on to put 3.3 to 3.9 V on P4, which no row covers because the IP's own gate never moves slowly. `out` follows `in` after 1.46 ns rising and 2.64 ns falling at tt, and at most 3.36 ns (falling, ss_hot).
 
 The model bench, at each corner of the same run (model figures, against the extracted-core delay of its own whole-circuit run):
 
 | Corner | Model rise, fall | Extracted rise, fall | Error | Jitter (estimate) | k on q, qb |
 |---|---|---|---|---|---|
-| tt | 0.624, 0.684 ns | 0.634, 0.704 ns | 2.8 % | 1.1 ps | 0.742, 0.720 |
-| ss_cold | 1.082, 1.178 ns | 1.114, 1.222 ns | 3.6 % | 2.7 ps | 0.714, 0.697 |
-| ss_hot | 0.859, 0.918 ns | 0.879, 0.959 ns | 4.3 % | 1.1 ps | 0.758, 0.740 |
-| ff_cold | 0.449, 0.532 ns | 0.453, 0.541 ns | 1.5 % | 1.1 ps | 0.760, 0.746 |
-| ff_hot | 0.527, 0.552 ns | 0.536, 0.567 ns | 2.6 % | 0.9 ps | 0.707, 0.693 |
+| tt | 0.624, 0.685 ns | 0.635, 0.705 ns | 2.8 % | 1.1 ps | 0.742, 0.720 |
+| ss_cold | 1.083, 1.179 ns | 1.118, 1.223 ns | 3.6 % | 2.7 ps | 0.713, 0.694 |
+| ss_hot | 0.860, 0.918 ns | 0.881, 0.959 ns | 4.3 % | 1.1 ps | 0.759, 0.743 |
+| ff_cold | 0.450, 0.533 ns | 0.454, 0.541 ns | 1.5 % | 1.1 ps | 0.759, 0.744 |
+| ff_hot | 0.527, 0.553 ns | 0.537, 0.567 ns | 2.6 % | 0.9 ps | 0.709, 0.696 |
 
 The jitter is an estimate from .noise at each stage's switching point, never from a transient noise run. `make bounce-sweep` (outside CI, the Bounce sweep note) sweeps VDD bounce amplitude and edge time on the model at every corner and compares one point with a transistor run at tt. The model carries the driver's filtered supplies as a low-pass of 3.1 to 4.4 ns; at tt with 200 mV and 0.25 ns edges it gives 13.4 mV on the latch node against 12.7 mV in the transistor run (make bounce-sweep of 2026-12-21, model and extracted core).
 
@@ -176,11 +182,11 @@ The specification's stress rows miss only in the VDD-domain kit cells. A node in
 
 `make crossings` ran function, edges, ramp_1us, disturb and coupling at ten corner crossings with `signoff sim`, on the extracted core and the routed sequencer (the Corner crossings note, written from signoff's own output). Every function, delay, distortion, ramp, disturbance, coupling, tap-drift and drop row is met there. The specification's stress rows miss in kit cells, worst 2.47 V in disturb at ss with VDD 1.98 V and -40 C. The switch and stack peak rows miss at one crossing, ss with VDD 1.98 V and -40 C, where P4 and the stack bias's xa3f and xa4p take 2.206 V at turn-on (edges and disturb). It is in the pending list.
 
-The CI run of cca433d took 17.9 minutes of wall time on 8 cores for both modes, of which the sequencer's flow takes about 1.5 minutes.
+The CI run of ee2787d took 13.5 minutes of wall time on 8 cores for both modes, of which the sequencer's flow takes about 1.5 minutes.
 
 ### 5 x VDD mode
 
-All figures come from the sign-off run of `.ci/run` in a fresh clone of commit cca433d on 2026-12-21, which runs `signoff run signoff/watlift5_core.toml` (SIGNOFF PASS: DRC, LVS and the core's own coupling rows, 0.761 to 0.805) and `signoff run signoff/watlift5.toml` (SIGNOFF OPEN, 49 of 53 rows met, every miss in the pending list, the planted fault caught). Every transistor bench simulates the 5 x VDD core from its extracted layout and the kit cells from their extracted layouts, and the driver, coupler, divider, stack bias and load switch stay schematic. The rows are the project's own, at the specification's limits, at every corner unless named. The stress rows take in every device of the IP but the sequencer's kit cells, which are the same cells on the same VDD as at 4 x VDD and are judged there. The datasheet (`doc/datasheet.rst`) has every row at every corner.
+All figures come from the sign-off run of `.ci/run` in a fresh clone of commit ee2787d on 2026-12-21, which runs `signoff run signoff/watlift5_core.toml` (SIGNOFF PASS: DRC, LVS and the core's own coupling rows, 0.761 to 0.805) and `signoff run signoff/watlift5.toml` (SIGNOFF OPEN, 49 of 57 rows met, every miss in the pending list, the planted fault caught). Every transistor bench simulates the 5 x VDD core from its extracted layout and the kit cells from their extracted layouts, and the driver, coupler, divider, stack bias and load switch stay schematic. The rows are the project's own, at the specification's limits, at every corner unless named. The stress rows take in every device of the IP but the sequencer's kit cells, which are the same cells on the same VDD as at 4 x VDD and are judged there. The datasheet (`doc/datasheet.rst`) has every row at every corner.
 
 | Row | Limit | tt | Worst | Source | Status |
 |---|---|---|---|---|---|
@@ -197,6 +203,8 @@ All figures come from the sign-off run of `.ci/run` in a fresh clone of commit c
 | switch_block_peak, switch_block_steady | 2.2 V, 0 V | 1.91 V, +0.082 V | 2.17 V (ff_hot), +0.027 V (ss_cold) | schematic block | met |
 | switch_cload_peak, switch_cload_steady (100 pF) | 2.2 V, 0 V | 6.59 V, -2.16 V | 6.80 V (ff_cold), -3.46 V (ss_cold) | schematic block | missed, pending |
 | stack_bias_cload_peak, stack_bias_cload_steady (100 pF) | 2.2 V, 0 V | 2.47 V, -0.017 V | 2.68 V, -0.051 V (ff_cold) | schematic block | missed, pending |
+| switch_pulse_peak, switch_pulse_steady (pulses of 4 down to 0.5 ns) | 2.2 V, 0 V | 2.95 V, -0.96 V | 3.38 V, -1.53 V (ss_cold, 1.5 ns) | extracted core | missed, pending |
+| stack_bias_pulse_peak, stack_bias_pulse_steady | 2.2 V, 0 V | 2.44 V, -0.49 V | 2.62 V (ff_cold), -0.49 V (tt) | extracted core | missed, pending |
 | stack_vdd4_current, stack_out_current (tt only) | 10 uA | 6.1 nA, 0 | | schematic block | met |
 | ramp_1us_gate, ramp_10us_gate | 0.3 V | 0.076, 0.070 V | 0.104 V (ss_cold) | extracted core | met |
 | startup_mismatch (20 samples, tt) | 0.3 V | | 0.078 V | extracted core | met |
@@ -210,7 +218,7 @@ All figures come from the sign-off run of `.ci/run` in a fresh clone of commit c
 | coupling_q, coupling_qb | 0.65 to 0.85 | 0.793, 0.769 | 0.745 (qb, ff_hot) to 0.812 (q, ss_hot) | extracted core | met |
 | delay stretch rows | 0.6 ns | 0.842 ns | 1.245 ns (ss_cold) | extracted core | missed (stretch) |
 
-The planted fault of the mode, the core's middle-node port wired to tap2, puts 3 x VDD on each Cb and is caught by mim_switching_peak. Under the bounce the worst IP device is the kit buf_16's input stage at the bounced VDD itself (2.18 V), and the driver's own devices stay at 2.07 V. Only the capacitive-load rows miss, for the reason given in the section above, and each stands in `signoff/pending` with its figure.
+The planted fault of the mode, the core's middle-node port wired to tap2, puts 3 x VDD on each Cb and is caught by mim_switching_peak. Under the bounce the worst IP device is the kit buf_16's input stage at the bounced VDD itself (2.18 V), and the driver's own devices stay at 2.07 V. The capacitive-load rows and the short-pulse rows miss, for the reasons given in the section Stack bias above, and each stands in `signoff/pending` with its figure.
 
 `make crossings5` ran function, edges, ramp_1us, disturb and coupling at the same ten crossings with `signoff sim` (the Corner crossings of the 5 x VDD mode note, `doc/crossings5.rst`, run of 2026-12-21 on the extracted core). Every row is met there but the stretch delay rows (1.27 ns at ss_cold with the passives high). The closest figures are 2.18 V on the switch and 2.19 V in the kit buf_16 at ss with VDD 1.98 V and -40 C, and a settled margin of +0.014 V at sf_cold. The stack bias block run note (`make stack5-block`, run of 2026-12-21, schematic) gives every device's worst pair at ss_cold, at ss with VDD 1.98 V and -40 C and at ff_hot with the passives high, with 0 and 100 pF on `out`.
 
