@@ -467,8 +467,8 @@ def vh_current(raw, corner):
 
 # Input pulses in the order driven, each width from the start of its rising edge to the start of
 # its falling one. The pulses bench drives the longest first, so that each pulse starts from the
-# rest that the longer ones left. The light-load bench drives the edges bench's four, four at 1 MHz and a 20 us
-# on-time into every copy.
+# rest that the longer ones left. The light-load bench drives the edges bench's four, four at
+# 1 MHz and a 20 us on-time into every copy.
 PULSE_WIDTHS = (4 * NS, 3 * NS, 2 * NS, 1.5 * NS, 1 * NS, 0.7 * NS, 0.5 * NS)
 LIGHT_LOAD_WIDTHS = (50 * NS, 20 * NS, 200 * NS, 10 * NS) + (50 * NS,) * 4 + (20 * US,)
 LIGHT_LOAD_COPIES = ("x1ma", "x500ua", "x50ua")
@@ -498,16 +498,16 @@ def input_pulses(raw, corner, copy, widths):
     return pulses
 
 
-def held_groups(raw, corner, copy, steady_windows):
-    """Switch devices (P1 first) and stack bias devices of a copy, and their stress from the end
-    of the copy's rail ramp and in the settled windows, each as a dict by group."""
+def held_groups(raw, corner, copy, start, steady_windows):
+    """Switch devices (P1 first) and stack bias devices of a copy, and their stress from start
+    (the end of the copy's rail ramp) and in the settled windows, each as a dict by group."""
     switch = switch_devices(corner.folder, f"{copy}.xload")
     stack = [device for device in flatten(corner.folder, f"{copy}.xdut.xstack")
              if device.kind in ("nmos", "pmos")]
     if not stack:
         raise MeasureError(f"no stack bias devices under {copy}.xdut.xstack")
     devices = {"switch": switch, "stack_bias": stack}
-    whole = [(rail_end(raw, corner, copy), raw.time[-1])]
+    whole = [(start, raw.time[-1])]
     peaks = {name: mos_stress(raw, group, windows=whole) for name, group in devices.items()}
     steadies = {name: mos_stress(raw, group, windows=steady_windows) for name, group in devices.items()}
     return devices, peaks, steadies
@@ -536,8 +536,9 @@ def worst_line(label, peaks, steadies, vdd):
 
 def pulses(raw, corner):
     edges = input_pulses(raw, corner, "xa", PULSE_WIDTHS)
-    steady = quiet_windows(raw, corner, ["xa"], rail_end(raw, corner, "xa") + RAIL_SETTLE)
-    devices, peaks, steadies = held_groups(raw, corner, "xa", steady)
+    start = rail_end(raw, corner, "xa")
+    steady = quiet_windows(raw, corner, ["xa"], start + RAIL_SETTLE)
+    devices, peaks, steadies = held_groups(raw, corner, "xa", start, steady)
     print_held(peaks, steadies, corner.vdd)
 
     # Worst pair from each pulse to the next
@@ -558,8 +559,9 @@ def light_load(raw, corner):
     lines = []
     for copy in LIGHT_LOAD_COPIES:
         input_pulses(raw, corner, copy, LIGHT_LOAD_WIDTHS)
-        steady = quiet_windows(raw, corner, [copy], rail_end(raw, corner, copy) + RAIL_SETTLE)
-        _, copy_peaks, copy_steadies = held_groups(raw, corner, copy, steady)
+        start = rail_end(raw, corner, copy)
+        steady = quiet_windows(raw, corner, [copy], start + RAIL_SETTLE)
+        _, copy_peaks, copy_steadies = held_groups(raw, corner, copy, start, steady)
         for name in peaks:
             peaks[name] += copy_peaks[name]
             steadies[name] += copy_steadies[name]
