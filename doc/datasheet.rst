@@ -7,7 +7,7 @@ Each input edge crosses the 3 x VDD gap through two MIM capacitors in series int
 
 Features:
 
-- Propagation delay of 0.635 to 0.705 ns at tt and at most 1.22 ns at every corner, pulse-width distortion of at most 0.11 ns over corners and mismatch.
+- Propagation delay of 0.635 to 0.705 ns at tt and at most 1.22 ns at every corner, pulse-width distortion of at most 0.111 ns at the five corners (ss_cold) and 0.093 ns over 30 mismatch samples at tt (extracted core, the sign-off run of the results below). Mismatch was run at tt only.
 - No static current in the level shifter or the stack bias beyond leakage. The divider takes about 6 uA from VH, and the whole IP 8.2 uA at 1 MHz and tt.
 - Switch gate within 0.13 V of VH during 1 us and 10 us rail ramps.
 - No false toggle under 200 mV of VDD bounce or a 0.5 V rail slew in 2 ns.
@@ -70,7 +70,7 @@ Operating conditions
 Quantity                       Range                Note
 =============================  ===================  ====================================================
 VDD                            1.62 to 1.98 V
-VDD3                           3 x VDD              4.86 to 5.94 V
+VDD3                           3 x VDD              4.86 to 5.94 V, must be able to sink current
 VH                             4 x VDD              6.48 to 7.92 V
 Junction temperature           -40 to 125 C
 Rail ramp at power-up          1 us to 10 us        every stack rail ramps with VDD
@@ -102,7 +102,7 @@ Application requirements
 - Balancing resistors of about 1 MOhm across each device, so that the inner nodes stay at the tap voltages while the switch is off.
 - The switch is specified with no capacitance on ``out`` beyond its own devices' and the 5 mA load's. With a capacitor beside the load, the middle gates reach VDD3 before ``out`` has charged and P4 holds VH less ``out``: ``make cload-sweep`` (stack bias, divider and switch, schematic) puts 2.41 to 2.54 V on P4 with 1 pF, 4.1 to 4.3 V with 10 pF and 5.7 to 5.9 V with 100 pF at tt, ss_cold and ff_cold. A capacitive load is outside the range this IP is specified for.
 - The switch gate must only be driven by the IP. The stack bias passes VDD3 to each middle gate once its source has risen, so a turn-on slower than about 100 ns overstresses P4 (3.3 to 3.9 V with a 200 ns edge in the block run).
-- VDD3 must come through no more than 10 Ohm and must be able to sink current, because the stack bias holds n1 at VDD3 while the switch is off. It needs on-chip decoupling between VDD3 and VH as drawn in the core (1.8 pF of MIM over 4.8 pF of MOS capacitance). The benches feed VDD3 through 10 Ohm, and VDD and VH through 1 Ohm.
+- VDD3 must come through no more than 10 Ohm and must be able to sink current, for two reasons: the current that the latch, the output buffer and the stack bias draw from VH returns through VDD3 (only the divider's returns to VSS), and the stack bias holds n1 at VDD3 while the switch is off. A supply that can only source lets VDD3 climb towards VH. It needs on-chip decoupling between VDD3 and VH as drawn in the core (1.8 pF of MIM over 4.8 pF of MOS capacitance). The benches feed VDD3 through 10 Ohm, and VDD and VH through 1 Ohm.
 - VDD, VDD3 and VH must ramp together at power-up, with pg low until they have settled.
 - Decoupling on the application side goes only between neighbouring rails (VDD3 to VH, or VDD to VSS), never across more than 2 x VDD, because no 1.8 V device or MIM may hold more.
 - The taps carry no load but Rmid. A load on them moves them.
@@ -198,7 +198,7 @@ vh         supply     stack   5 x VDD                     latch and buffer high 
 
 Operating conditions and application requirements that differ:
 
-- VH from 8.1 to 9.9 V and VDD4 from 6.48 to 7.92 V, at five and four times VDD. VDD4 comes through no more than 10 Ohm and must be able to sink current, because the stack bias holds n1 at VDD4 while the switch is off.
+- VH from 8.1 to 9.9 V and VDD4 from 6.48 to 7.92 V, at five and four times VDD. VDD4 comes through no more than 10 Ohm and must be able to sink current, because the current that the latch, the output buffer and the stack bias draw from VH returns through VDD4, and the stack bias holds n1 at VDD4 while the switch is off.
 - VDD4 may trail its share of VH by up to 0.2 V during a power-up ramp. The 1 us ramp bench drives it so at every corner, and every row holds there (2.18 V at ff_cold across the core's MOS decoupling).
 - The switch is five pfet_01v8 of 440 um (l 0.15 um), with equalising MIMs of 8.8, 6.2, 6.2, 6 and 7 pF from P1 to P5 and 1 MOhm balancing resistors across each device.
 - The switch is specified with no capacitance on ``out`` beyond its own. With 100 pF beside the 5 mA load P5 takes up to 6.80 V at turn-on (ff_cold).

@@ -7,8 +7,8 @@ R8 come from the first review of the plan, S1 and S2 from a second one, L1 to L3
 review of the landed whole circuit, read from its netlists, its sign-off run and its waveforms,
 L4 and L5 from a review of the landed model and logic, B1 to B8 from the review of the
 stack bias, the 5 x VDD mode and the drawing of every block, C1 from a run of the landed
-stack bias with a capacitor on out, F1 to F4 from a review of the 5 x VDD plan, and G1 from
-runs with short input pulses and light loads.
+stack bias with a capacitor on out, F1 to F4 from a review of the 5 x VDD plan, G1 from
+runs with short input pulses and light loads, and G2 from a read of the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -261,3 +261,9 @@ runs with short input pulses and light loads.
      - serious
      - xh1 holds n1 at VDD3 while off. Short pulses stay pending, 3 ns minimum.
      - pulses and light_load benches.
+   * - G2
+     - Distortion claimed over mismatch at every corner, run at tt only; VDD3 sinking the VH
+       current unstated.
+     - moderate
+     - Claim narrowed to the runs; VDD3 and VDD4 must sink current.
+     - distortion_mismatch; the cells' netlists.

@@ -42,7 +42,7 @@ The switch that the IP is built for is four pfet_01v8 of 400 um, with equalising
 With the switch on, each middle gate sits at VDD3, so every device of the switch gets VDD of gate drive. With the switch off, each middle gate is tied to its own source, so every device is off and holds VDD, an NMOS gated by `gate` holds n1 at VDD3, and the equalising MIMs place n2 and n3 at the taps. No stack-bias device reaches a divider tap, so no gate charge returns to one, and every device sits between nodes that are at most VDD apart in both switch states.
 
 - Turning on, a small inverter of `gate` (gate_nb, from VH) pulls g2 to VDD3, and g3 and g4 are passed VDD3 from the gate above by NMOS devices whose gates are their own sources, so each middle gate falls only as its source rises. The equalising MIMs make the inner nodes rise together with P1's edge.
-- Turning off, an NMOS gated by `gate` itself lifts g2 towards n1 within about 0.2 ns, and 1 pF MIMs from g2 to g3 and g3 to g4 carry the lift down the stack. A second inverter (gate_n), supplied from n1 so that it never leads the switch nodes, finishes the lift of g2 and g3, and NMOS ties gated by the gate above finish g3 and g4. Every device then stops within about 0.3 ns, and the MIMs divide the fall of `out`. The hold of n1 brings it back to VDD3 within about 50 ns, so P1 holds VDD even when a light load lets `out` fall over tens of nanoseconds, which the MIMs alone divide unevenly.
+- Turning off, an NMOS gated by `gate` itself lifts g2 towards n1 within about 0.2 ns, and 1 pF MIMs from g2 to g3 and g3 to g4 carry the lift down the stack. A second inverter (gate_n), supplied from n1 so that it never leads the switch nodes, finishes the lift of g2 and g3, and NMOS ties gated by the gate above finish g3 and g4. Every device then stops within about 0.3 ns, and the MIMs divide the fall of `out`. The hold of n1 brings it back to VDD3 within about 50 ns, so P1 holds VDD even when a light load lets `out` fall over tens of nanoseconds, which the MIMs alone divide unevenly. VDD3 must therefore be able to sink current, as it must anyway for the current that the latch, the output buffer and the stack bias draw from VH, which returns through it.
 
 The MIMs place n2 and n3 at their taps only when every device holds almost nothing at turn-off. A high input pulse shorter than about 3 ns ends while `out` is still rising and P4 already holds VH less `out`, so the lower inner nodes stay above their taps for microseconds. `benches/pulses.spice` drives single pulses of 4, 3, 2, 1.5, 1, 0.7 and 0.5 ns, 3.5 us apart and the longest first, and its four rows miss in both modes (P4 up to 3.35 V, P5 up to 3.38 V). Every pulse of 3 ns or longer passes at every corner, and in the 5 x VDD mode every pulse of 4 ns or longer. Three attempts and the analysis are in the design failures note (section Inner nodes off their taps after a short input pulse or with a light load), and the datasheet gives 3 ns (4 ns at 5 x VDD) as the shortest high pulse on `in`. `benches/light_load.spice` switches loads of 1, 0.5 and 0.05 mA with the edges bench's pulses, 1 MHz and a 20 us on-time, and its rows are met with the hold of n1.
 
@@ -88,7 +88,7 @@ The 5 x VDD core is drawn by `layout/watlift5_core.tcl`, which sets the cell nam
 
 ![5 x VDD core layout](doc/core5_layout.png)
 
-VDD4 may trail its share of VH by up to 0.2 V during a ramp. The 1 us ramp bench drives it so, and every row holds there. VDD4 must also sink current, because the stack bias holds n1 at VDD4 while the switch is off.
+VDD4 may trail its share of VH by up to 0.2 V during a ramp. The 1 us ramp bench drives it so, and every row holds there. VDD4 must also sink current, because the current that the latch, the output buffer and the stack bias draw from VH returns through VDD4, and the stack bias holds n1 at VDD4 while the switch is off.
 
 ## Results
 
