@@ -183,6 +183,28 @@ def held_figures(peak_name, margin_name, peaks, steadies, vdd):
         print(f"worst of {margin_name}: {describe(steady)}")
 
 
+# The switch and the stack bias, each held whole, with the names of their peak and settled
+# margin figures.
+HELD_GROUPS = {
+    "switch": ("switch_stress_peak_v", "switch_steady_margin_v"),
+    "stack_bias": ("stack_bias_peak_v", "stack_bias_steady_margin_v"),
+}
+
+
+def group_stress(raw, devices, start, steady_windows):
+    """Stress of each group of devices (a dict by group) from start and in the settled windows."""
+    whole = [(start, raw.time[-1])]
+    peaks = {name: mos_stress(raw, group, windows=whole) for name, group in devices.items()}
+    steadies = {name: mos_stress(raw, group, windows=steady_windows) for name, group in devices.items()}
+    return peaks, steadies
+
+
+def print_groups(peaks, steadies, vdd):
+    """Peak and settled margin of the switch and of the stack bias, with the worst pair of each."""
+    for name, (peak_name, margin_name) in HELD_GROUPS.items():
+        held_figures(peak_name, margin_name, peaks[name], steadies[name], vdd)
+
+
 def switch_figures(raw, corner, copies, steady_windows=None):
     """Every pair of P1 to P4, from the end of each copy's rail ramp."""
     peaks, steadies = [], []
@@ -501,26 +523,19 @@ def input_pulses(raw, corner, copy, widths):
 def held_groups(raw, corner, copy, start, steady_windows):
     """Switch devices (P1 first) and stack bias devices of a copy, and their stress from start
     (the end of the copy's rail ramp) and in the settled windows, each as a dict by group."""
-    switch = switch_devices(corner.folder, f"{copy}.xload")
     stack = [device for device in flatten(corner.folder, f"{copy}.xdut.xstack")
              if device.kind in ("nmos", "pmos")]
     if not stack:
         raise MeasureError(f"no stack bias devices under {copy}.xdut.xstack")
-    devices = {"switch": switch, "stack_bias": stack}
-    whole = [(start, raw.time[-1])]
-    peaks = {name: mos_stress(raw, group, windows=whole) for name, group in devices.items()}
-    steadies = {name: mos_stress(raw, group, windows=steady_windows) for name, group in devices.items()}
-    return devices, peaks, steadies
+    devices = {"switch": switch_devices(corner.folder, f"{copy}.xload"), "stack_bias": stack}
+    return (devices,) + group_stress(raw, devices, start, steady_windows)
 
 
 def print_held(peaks, steadies, vdd):
     """Peak and settled margin of the switch and of the stack bias with the worst pair of each,
     then a line for the worst pair of every device."""
-    held_figures("switch_stress_peak_v", "switch_steady_margin_v", peaks["switch"],
-                 steadies["switch"], vdd)
-    held_figures("stack_bias_peak_v", "stack_bias_steady_margin_v", peaks["stack_bias"],
-                 steadies["stack_bias"], vdd)
-    for name in ("switch", "stack_bias"):
+    print_groups(peaks, steadies, vdd)
+    for name in HELD_GROUPS:
         worst_steady = worst_by(steadies[name], lambda device: device)
         for device, peak in worst_by(peaks[name], lambda device: device).items():
             steady = worst_steady[device]
@@ -604,19 +619,14 @@ def stack_edges(time, gate, corner, start, layout=STACK_EDGES):
 def block_pairs(raw, corner, switch, start, steady_windows):
     """Peak from start and settled figures of the switch and of the stack bias, with a line for
     every pair. Returns the switch's peaks."""
-    table, results = [], []
-    for devices, names in ((switch, ("switch_stress_peak_v", "switch_steady_margin_v")),
-                           (flatten(corner.folder, "xstack"),
-                            ("stack_bias_peak_v", "stack_bias_steady_margin_v"))):
-        peaks = mos_stress(raw, devices, windows=[(start, raw.time[-1])])
-        steadies = mos_stress(raw, devices, windows=steady_windows)
-        held_figures(*names, peaks, steadies, corner.vdd)
-        table += zip(peaks, steadies)
-        results.append(peaks)
-    for peak, steady in table:
-        print(f"pair {peak.device} {peak.pair}: peak {peak.value:.3f} V at {peak.time / NS:.3f} ns, "
-              f"steady {steady.value:.3f} V at {steady.time / NS:.3f} ns")
-    return results[0]
+    devices = {"switch": switch, "stack_bias": flatten(corner.folder, "xstack")}
+    peaks, steadies = group_stress(raw, devices, start, steady_windows)
+    print_groups(peaks, steadies, corner.vdd)
+    for name in HELD_GROUPS:
+        for peak, steady in zip(peaks[name], steadies[name]):
+            print(f"pair {peak.device} {peak.pair}: peak {peak.value:.3f} V at {peak.time / NS:.3f} ns, "
+                  f"steady {steady.value:.3f} V at {steady.time / NS:.3f} ns")
+    return peaks["switch"]
 
 
 def stack(raw, corner):
